@@ -1,0 +1,242 @@
+Design review
+=============
+
+The plan of the mach-skew PLL was reviewed before any design work began. Each
+finding was worked as a concrete case, by hand calculation, short ngspice
+sweeps or a behavioural model of the loop, and the plan was changed to remove
+it. No requirement was eased. A second review then found six more cases by
+reading the plan. Nothing was simulated for it.
+
+The tables below record each finding and what covers it now. Where the part
+exists, that is a test or a run. Where it is not built yet, the key of its open
+item in ``signoff/pending`` stands in its place.
+
+Severity is high when a requirement would be missed or a fault would not be
+caught, medium when a figure would be wrong or a run voided, and low for cost
+or clarity.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 26 7 26 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The skew bench would have measured loop settling as skew.
+     - Ideal phases timed against a fixed quarter-period grid over 400 ns
+       showed 1.3 ps of skew at 5 mV of preset error, 2.9 ps at 20 mV and
+       2.8 ps at 4 ns of starting phase error. Mismatch moves the lock
+       voltage of a sample by up to about 40 mV, so a clean design would fail
+       phase_skew.
+     - medium
+     - Each phase edge is timed from the vco_clk edge that launched it
+       (labelled at the star root) and averaged over the run. The common
+       delay is then removed.
+     - ``mach-skew:bench:skew``. Its post script is to be tested on
+       synthetic edges. A 16-cycle period modulation with no skew must give
+       under 0.3 ps, and 5 ps on one phase must give 2.17 ps.
+   * - DR2
+     - Switching the pump at the mirror sources puts gate charge on vctrl.
+     - At tt with 20 µA mirrors and 200 ps pulses, ngspice gave 22.2 fC per
+       UP pulse and 12.0 fC per DN pulse. The allowance is 1.2 fC
+       (60 ps × 20 µA). The static phase error would be about 500 ps, and
+       the up_mirror_doubled fault could not be caught.
+     - high
+     - The currents are steered at the drain side, into vctrl or into an
+       idle node that a unity-gain buffer holds at vctrl. The buffer takes
+       inputs from 0.4 to 1.4 V.
+     - ``mach-skew:cell:cp`` and ``mach-skew:bench:cp`` (pulsed case,
+       net_charge_fc at 0.4, 0.9 and 1.4 V)
+   * - DR3
+     - A signed static phase error breaks either the row or the fault.
+     - A clean corner with fb 4 ps early prints −4 ps, which fails against a
+       lone maximum. Read as printed, the doubled UP mirror gives −200 ps and
+       passes.
+     - high
+     - static_phase_error_ps is the magnitude of the mean error, and the
+       signed mean is printed as phase_error_signed_ps. Any figure held to a
+       lone maximum is printed as a magnitude.
+     - ``mach-skew:bench:locked`` and
+       ``mach-skew:fault:up_mirror_doubled``
+   * - DR4
+     - The simulation of one sign-off run did not fit in CI on 2 cores.
+     - 15 lock runs of 6 µs and the fault reruns of that bench came to 150
+       to 300 CPU minutes, against 60 minutes of wall time on 2 cores.
+     - medium
+     - There is no settling run, because an open-loop copy of the vco gives
+       the lock voltage. Lock runs stop at lock or at 4.5 µs. Static phase
+       error, current and spur come from a separate 2 µs locked bench, which
+       is the only bench the pump fault reruns. The budget is counted in CPU
+       minutes for 2 cores. Corners and samples are not cut.
+     - The ngspice rate of the VCO and the CI wall time are reported in
+       ``doc/vco.rst``. The rate of the top level waits for
+       ``mach-skew:cell:pll``.
+   * - DR5
+     - f_min was sized at the wrong corner, and a VCO close to stopping
+       could not be measured.
+     - An nfet_01v8 of W/L 2/0.5 with 0.4 V on its gate carries 0.63 nA at
+       ff −40 °C and 106 nA at ff 125 °C, so f(0.4 V) is highest at ff hot.
+       At ss −40 °C the ring can run below 1 MHz. The last 20 periods of a
+       short run then do not exist and the run is void.
+     - high
+     - The tool sizes for the largest f(0.4 V) and the smallest f(1.4 V)
+       over the five corners, from device tables at −40, 27 and 125 °C. The
+       VCO has a floor current, so the ring runs at 0.4 V at all corners. The
+       frequency figure fails when too few edges follow start-up (case 3),
+       which replaces the plan's rule of printing 0.
+     - The vco bench at all five corners in each signoff run in CI.
+       ``mach-skew:tool:characterise`` for the tool test, with ff hot as the
+       worst f(0.4 V) table.
+   * - DR6
+     - A crossover floor of 0.6 MHz left no margin on lock time.
+     - In the behavioural loop with the worst starting phase and a −100 mV
+       preset, lock took 2.4 µs at 1 MHz and 3.4 µs at 0.6 MHz. With 50 ps
+       of static error it took 4.0 to 4.7 µs at 0.6 MHz, over the 4 µs
+       limit.
+     - high
+     - f_c must lie between 0.8 and 1.25 MHz at all corners. The tool's
+       lock prediction sweeps the starting phase of the divider over ±40 ns
+       and adds the static error.
+     - ``mach-skew:tool:loop`` (test against the XSPICE transient) and
+       ``mach-skew:bench:lock`` (run at the corner with the lowest
+       crossover)
+   * - DR7
+     - An open filter resistor would void the lock bench instead of failing
+       it.
+     - With R open the loop rings at about 18 ns for the whole run. There is
+       no settled voltage and no settling instant, so the measure fails, the
+       run is void and the fault is not caught.
+     - high
+     - A post script computes lock_time_us from the phase error at each
+       edge and gives the run length when the error does not settle. The
+       preset is compared with the requested offset only.
+     - ``mach-skew:bench:lock`` and
+       ``mach-skew:fault:lpf_resistor_open_lock`` (the fault's
+       spec:lock_time entry)
+   * - DR8
+     - The skew and locked benches started with the divider at an arbitrary
+       phase.
+     - The state of the divider after the operating point is arbitrary, so
+       fb can start anywhere within ±40 ns and the whole window is spent on
+       pull-in.
+     - medium
+     - In the locked and jitter benches, a 100 ns pre-run finds the first fb
+       edge and the reference is delayed onto it. The skew bench no longer
+       depends on lock (DR1).
+     - ``mach-skew:bench:locked`` (prints the residual starting error) and
+       ``mach-skew:bench:jitter``
+   * - DR9
+     - The jitter allocation was held against period jitter, while the
+       converter sees absolute jitter.
+     - 5 ps of ph0 period jitter integrates to about 10 ps of absolute
+       jitter in a 1 MHz loop. That is more than the whole 7.0 ps skew
+       budget, yet the stretch row passes.
+     - high
+     - The tool turns the 6.3 ps absolute allocation into a ceiling on
+       period jitter through the loop and prints both. The jitter bench
+       prints the absolute jitter of ph0 as well.
+     - ``mach-skew:tool:loop`` (test against the noisy XSPICE loop) and
+       ``mach-skew:bench:jitter``
+   * - DR10
+     - The printed phase margin left out the sampling of the PFD.
+     - At f_c = f_ref/12 the z-domain margin is about 56° against 60° from
+       the continuous model. A transient check of the loop with a 5°
+       tolerance could then disagree with the continuous figure.
+     - medium
+     - The tool prints the continuous and the sampled margin. The sampled
+       margin must be at least 45° at all corners.
+     - ``mach-skew:tool:loop`` (XSPICE .ac against the continuous figure,
+       XSPICE transient against the sampled one)
+
+Second review
+-------------
+
+These cases were found by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Case found
+     - Status
+     - Covered by
+   * - 1
+     - The jitter budget and the jitter bench counted only VCO noise. The
+       thermal noise of the 27 kΩ filter resistor also moves vctrl and adds
+       jitter.
+     - Not built yet. The absolute-jitter budget and the jitter bench are to
+       count filter-resistor, pump and bias noise, and the I_cp rule keeps R
+       low enough.
+     - ``mach-skew:tool:loop`` and ``mach-skew:bench:jitter``
+   * - 2
+     - Nothing checked that the divider toggles at the top VCO frequency. A
+       divider that drops pulses pushes the VCO faster and the loop does not
+       recover.
+     - Not built yet for the divider. The vco bench now runs with control at
+       VDD at all corners and prints f_vdd_mhz, the highest frequency the
+       divider must take.
+     - ``mach-skew:bench:divider_top``. With control at VDD, fb must be
+       f_vco/16 at all corners, and one pll run from vctrl = 0 V must lock.
+   * - 3
+     - A VCO that has not started prints 0 MHz under the plan's rule, and
+       0 MHz passes vco_low.
+     - Fixed in the vco bench. An initial condition on one ring node kicks
+       the ring, and the frequency is taken from the first and last rising
+       edges after a start-up time. No value is printed and the post script
+       exits non-zero when fewer than 8 edges follow start-up, or when the
+       mean periods of the first and second half of those edges differ by
+       more than 1 %.
+     - ``tests/test_vco_post.py`` (a late start, too few edges, an unsettled
+       period)
+   * - 4
+     - The static phase error could be averaged while the loop is still
+       settling, which biases the figure.
+     - Not built yet. The bench is to fail unless the means of the last two
+       groups of 8 edges agree within a few ps.
+     - ``mach-skew:bench:locked``
+   * - 5
+     - The phase path was sized for 1.5 ps σ at one corner, but phase_skew
+       binds at all five.
+     - Not built yet. The phase path is to be sized for 1.5 ps σ at its
+       slowest corner, and 30 samples are to run at each of the five
+       corners. The simulation budget must be reworked to hold the 150 skew
+       runs.
+     - ``mach-skew:bench:skew``
+   * - 6
+     - The lock bench tries one starting phase of the divider, although the
+       lock time depends on it.
+     - Not built yet. The bench is to time the worst starting phase for each
+       preset direction.
+     - ``mach-skew:bench:lock``
+
+Start-up of the VCO
+-------------------
+
+For case 3, the shortest simulation that would show a stuck ring was run on
+the schematic netlist of the vco at 0.4 V control with a 50 fF load, with and
+without the kick. Without the kick the first rising edge came at the times
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First rising edge without the kick
+   * - tt, 27 °C
+     - 8.0 ns
+   * - ss, −40 °C
+     - 9.1 ns
+   * - ff, 125 °C
+     - 10.3 ns
+
+This ring therefore starts by itself within a few periods. The kick is kept in
+the bench because an extracted netlist or a later sizing may bring the ring
+closer to a balanced operating point, from which it would be slower to start.

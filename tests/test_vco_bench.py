@@ -1,0 +1,81 @@
+"""The vco bench's figures against a second measurement in ngspice itself."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import vco_post  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist" / "vco.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+VDD = 1.8
+
+HEADER = f"""* tt, 27 C
+.lib {MODELS} tt
+.temp 27
+.param vdd={VDD}
+.include {NETLIST}
+"""
+
+
+def ngspice(folder, deck):
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                          capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def measured_frequency(folder, control):
+    """Frequency from ngspice's own measure over ten periods."""
+    deck = f"""second opinion at {control} V
+{HEADER}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Vc vctrl 0 {control}
+xdut VDD VSS vctrl out vco
+Cload out VSS 50f
+.ic v(xdut.r1)=0
+.control
+tran 10p 300n 0 10p
+meas tran first when v(out)=0.9 rise=3
+meas tran last when v(out)=0.9 rise=13
+print 10/(last-first)
+.endc
+.end
+"""
+    output = ngspice(folder, deck)
+    found = re.search(r"^10/\(last-first\)\s*=\s*(\S+)", output, re.M)
+    assert found, output[-2000:]
+    return float(found.group(1)) / 1e6
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    assert NETLIST.exists(), "run make netlist first"
+    folder = tmp_path_factory.mktemp("vco_bench")
+    body = (ROOT / "benches" / "vco.spice").read_text().split("\n", 1)[1]
+    ngspice(folder, "vco bench at tt\n" + HEADER + body)
+    results, failures = vco_post.figures(folder, VDD)
+    assert failures == []
+    return results
+
+
+def test_end_frequencies_agree_with_ngspice_measure(bench, tmp_path):
+    assert bench["f_min_mhz"] == pytest.approx(measured_frequency(tmp_path, 0.4), rel=0.01)
+    assert bench["f_max_mhz"] == pytest.approx(measured_frequency(tmp_path, 1.4), rel=0.01)
+
+
+def test_kvco_agrees_with_a_secant_at_the_lock_point(bench, tmp_path):
+    control = bench["vctrl_200mhz_v"]
+    lower = measured_frequency(tmp_path, round(control - 0.02, 4))
+    upper = measured_frequency(tmp_path, round(control + 0.02, 4))
+    assert (lower + upper) / 2 == pytest.approx(200, rel=0.02)
+    assert bench["kvco_mhz_per_v"] == pytest.approx((upper - lower) / 0.04, rel=0.05)
