@@ -9,7 +9,7 @@ PARAMS := design/pll_params.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout check signoff test lock clean
+.PHONY: all netlist layout extract check signoff test lock clean
 
 all: netlist layout signoff
 
@@ -31,7 +31,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(PARAMS)
 	    || { tail -n 20 build/log/magic_$*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
 
-check:
+# flat extracted netlists for our own tests, with the schematic's net names
+extract: netlist layout
+	signoff extract signoff/pll.toml $(CELLS)
+
+check: extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

@@ -112,6 +112,13 @@ def lock_point(controls, frequencies, target):
     return control, slope(control)
 
 
+def mean_over_time(times, values):
+    """Time average of a sampled waveform, trapezoidal between its points."""
+    area = sum((later - earlier) * (first + second) / 2
+               for earlier, later, first, second in zip(times, times[1:], values, values[1:]))
+    return area / (times[-1] - times[0])
+
+
 def wave_name(control):
     return "vco_vdd.txt" if control is None else f"vco_{control:.1f}.txt"
 
@@ -125,18 +132,18 @@ def figures(folder, vdd):
 
     def measure(control):
         times, volts, currents = read_wave(Path(folder) / wave_name(control))
-        return frequency(rising_edges(times, volts, threshold)), currents
+        return frequency(rising_edges(times, volts, threshold)), mean_over_time(times, currents)
 
     for control in CONTROL_GRID + (None,):
         try:
-            hertz, currents = measure(control)
+            hertz, current = measure(control)
         except BenchError as error:
             label = "VDD" if control is None else f"{control:.1f} V"
             failures.append(f"control at {label}: {error}")
             continue
         curve[control] = hertz / 1e6
         if control == CONTROL_HIGH:
-            results["supply_1v4_ua"] = -sum(currents) / len(currents) * 1e6
+            results["supply_1v4_ua"] = -current * 1e6
 
     names = {CONTROL_LOW: "f_min_mhz", CONTROL_HIGH: "f_max_mhz", None: "f_vdd_mhz"}
     for control, name in names.items():

@@ -10,13 +10,13 @@ set vco_floor_l 15.0
 
 # bias mirrors
 set vco_pdiode_w 4.0
-set vco_pmir_w 10.0
+set vco_pmir_w 8.0
 set vco_pmir_l 0.5
 set vco_nmir_w 1.0
 set vco_nmir_l 0.5
 
 # ring stage
-set vco_ps_w 10.0
+set vco_ps_w 8.0
 set vco_ps_l 0.5
 set vco_pi_w 1.0
 set vco_ni_w 0.5

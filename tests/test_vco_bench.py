@@ -1,4 +1,4 @@
-"""The vco bench's figures against a second measurement in ngspice itself."""
+"""The vco bench's figures on the extracted cell against ngspice's own measures."""
 
 import os
 import re
@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_post  # noqa: E402
 
-NETLIST = ROOT / "build" / "netlist" / "vco.spice"
+NETLIST = ROOT / "build" / "extracted" / "vco.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD = 1.8
 
@@ -33,8 +33,8 @@ def ngspice(folder, deck):
     return done.stdout
 
 
-def measured_frequency(folder, control):
-    """Frequency from ngspice's own measure over ten periods."""
+def measured(folder, control):
+    """Frequency over ten periods and mean supply current, from ngspice's own measures."""
     deck = f"""second opinion at {control} V
 {HEADER}
 Vdd VDD 0 {{vdd}}
@@ -47,19 +47,25 @@ Cload out VSS 50f
 tran 10p 300n 0 10p
 meas tran first when v(out)=0.9 rise=3
 meas tran last when v(out)=0.9 rise=13
+meas tran supply avg i(vdd) from=0 to=120n
 print 10/(last-first)
 .endc
 .end
 """
     output = ngspice(folder, deck)
-    found = re.search(r"^10/\(last-first\)\s*=\s*(\S+)", output, re.M)
-    assert found, output[-2000:]
-    return float(found.group(1)) / 1e6
+    frequency = re.search(r"^10/\(last-first\)\s*=\s*(\S+)", output, re.M)
+    supply = re.search(r"^supply\s*=\s*(\S+)", output, re.M)
+    assert frequency and supply, output[-2000:]
+    return float(frequency.group(1)) / 1e6, -float(supply.group(1)) * 1e6
+
+
+def measured_frequency(folder, control):
+    return measured(folder, control)[0]
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    assert NETLIST.exists(), "run make netlist first"
+    assert NETLIST.exists(), "run make extract first"
     folder = tmp_path_factory.mktemp("vco_bench")
     body = (ROOT / "benches" / "vco.spice").read_text().split("\n", 1)[1]
     ngspice(folder, "vco bench at tt\n" + HEADER + body)
@@ -70,7 +76,9 @@ def bench(tmp_path_factory):
 
 def test_end_frequencies_agree_with_ngspice_measure(bench, tmp_path):
     assert bench["f_min_mhz"] == pytest.approx(measured_frequency(tmp_path, 0.4), rel=0.01)
-    assert bench["f_max_mhz"] == pytest.approx(measured_frequency(tmp_path, 1.4), rel=0.01)
+    frequency, supply = measured(tmp_path, 1.4)
+    assert bench["f_max_mhz"] == pytest.approx(frequency, rel=0.01)
+    assert bench["supply_1v4_ua"] == pytest.approx(supply, rel=0.03)
 
 
 def test_kvco_agrees_with_a_secant_at_the_lock_point(bench, tmp_path):

@@ -119,6 +119,19 @@ def test_slowing_period_fails_as_well():
         vco_post.frequency(edges)
 
 
+# supply current
+
+def test_mean_over_time_weights_uneven_steps():
+    times = [0.0, 1e-9, 1.1e-9, 4e-9]
+    values = [1.0, 1.0, 3.0, 3.0]
+    expected = (1.0 * 1e-9 + 2.0 * 0.1e-9 + 3.0 * 2.9e-9) / 4e-9
+    assert vco_post.mean_over_time(times, values) == pytest.approx(expected, rel=1e-12)
+
+
+def test_mean_over_time_of_a_constant():
+    assert vco_post.mean_over_time([0.0, 2e-9, 7e-9], [-5e-5] * 3) == pytest.approx(-5e-5)
+
+
 # lock point and kvco
 
 GRID = list(vco_post.CONTROL_GRID)
