@@ -182,7 +182,8 @@ These cases were found by reading the plan.
        recover.
      - Not built yet for the divider. The vco bench now runs with control at
        VDD at all corners and prints f_vdd_mhz, the highest frequency the
-       divider must take.
+       divider must take. It is highest at ff_hot (663 MHz in the signoff
+       run at 3851fb3), not at ff −40 °C as the plan assumed.
      - ``mach-skew:bench:divider_top``. With control at VDD, fb must be
        f_vco/16 at all corners, and one pll run from vctrl = 0 V must lock.
    * - 3
@@ -195,7 +196,7 @@ These cases were found by reading the plan.
        mean periods of the first and second half of those edges differ by
        more than 1 %.
      - ``tests/test_vco_post.py`` (a late start, too few edges, an unsettled
-       period)
+       period) and the start-up runs below
    * - 4
      - The static phase error could be averaged while the loop is still
        settling, which biases the figure.
@@ -221,22 +222,33 @@ Start-up of the VCO
 -------------------
 
 For case 3, the shortest simulation that would show a stuck ring was run on
-the schematic netlist of the vco at 0.4 V control with a 50 fF load, with and
-without the kick. Without the kick the first rising edge came at the times
-below.
+the extracted vco (the netlists of the signoff run at commit 3851fb3) at
+0.4 V control with the bench's 50 fF load, once as the bench runs it and once
+without the initial condition that kicks the ring. Each run was 400 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - First rising edge without the kick
-   * - tt, 27 °C
-     - 8.0 ns
-   * - ss, −40 °C
-     - 9.1 ns
-   * - ff, 125 °C
-     - 10.3 ns
+     - First rising edge, kicked
+     - First rising edge, not kicked
+   * - tt
+     - 8.2 ns
+     - 53.5 ns
+   * - ss_cold
+     - 8.1 ns
+     - 17.2 ns
+   * - ss_hot
+     - 13.1 ns
+     - none in 400 ns
+   * - ff_cold
+     - 5.8 ns
+     - 14.9 ns
+   * - ff_hot
+     - 11.5 ns
+     - none in 400 ns
 
-This ring therefore starts by itself within a few periods. The kick is kept in
-the bench because an extracted netlist or a later sizing may bring the ring
-closer to a balanced operating point, from which it would be slower to start.
+Without the kick the ring sits at its balanced operating point at both hot
+corners for the whole run, so the plan's rule would have printed 0 MHz and
+passed vco_low there. The case held. With the kick every corner starts within
+one period, and a run that still had no edges would now fail the figure.

@@ -69,6 +69,13 @@ def test_edges_before_start_up_are_left_out():
     assert vco_post.frequency(edges) == pytest.approx(100e6, rel=1e-9)
 
 
+def test_edge_at_start_up_time_counts_and_one_before_does_not():
+    edges = [9.999e-9] + periodic(100e6, 10e-9, 10e-9 + 7.5e-8)
+    assert vco_post.frequency(edges) == pytest.approx(100e6, rel=1e-9)
+    with pytest.raises(vco_post.BenchError, match="7 rising edges"):
+        vco_post.frequency(edges[:-1])
+
+
 def test_eight_edges_are_enough():
     edges = periodic(100e6, 10e-9, 10e-9 + 7.5e-8)
     assert len(edges) == 8

@@ -1,6 +1,6 @@
 # mach-skew
 
-mach-skew sizes the sampling-clock PLL of a four-slice time-interleaved ADC on SKY130 at 1.8 V. It starts from the converter's own budgets (Gaussian back-off, skew as a multiplicative error, gain and offset) with the method of "Practical Considerations for Application Specific Time Interleaved ADCs", turns them into loop values and transistor sizes, and proves the method on a charge-pump PLL that it sizes, draws, lays out and signs off. The plan is in doc/ and the open items are in signoff/pending.
+mach-skew sizes the sampling-clock PLL of a four-slice time-interleaved ADC on SKY130 at 1.8 V. It starts from the converter's own budgets (Gaussian back-off, skew as a multiplicative error, gain and offset) with the method of "Practical Considerations for Application Specific Time Interleaved ADCs", turns them into loop values and transistor sizes, and proves the method on a charge-pump PLL that it sizes, draws, lays out and signs off. The design notes are in doc/ and the open items are in signoff/pending.
 
 The first cell through the whole flow is the current-starved ring VCO (doc/vco.rst). The other cells of the PLL are listed in signoff/pending until they are built.
 
