@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of the mach-skew PLL was reviewed before any design work began. Each
-finding was worked as a concrete case, by hand calculation, short ngspice
+finding was worked as a concrete case, with hand calculations, short ngspice
 sweeps or a behavioural model of the loop, and the plan was changed to remove
 it. No requirement was eased. A second review then found six more cases by
-reading the plan. Nothing was simulated for it.
+reading the plan, with nothing simulated. Case 3 has since been run on the
+extracted VCO.
 
 The tables below record each finding and what covers it now. Where the part
 exists, that is a test or a run. Where it is not built yet, the key of its open
