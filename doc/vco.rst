@@ -179,7 +179,8 @@ Results
 
 The figures below come from ``signoff run signoff/pll.toml`` in ``.ci/run`` on
 a fresh clone of commit 3851fb3, on the extracted layout (parasitic
-capacitance) at the five corners of the specification.
+capacitance) at the five corners of the specification. The run at f25ffe6,
+after the schematic was redrawn with the same netlist, gave the same figures.
 
 .. list-table:: Extracted VCO, signoff run at 3851fb3
    :header-rows: 1
@@ -252,7 +253,7 @@ is coupling to other ring nodes.
    * - ``signoff run signoff/pll.toml`` (drc, lvs, pex, lef, and the vco bench at five corners in parallel)
      - 87 s (6 min 48 s of CPU)
    * - ``.ci/run`` on a fresh clone (build, pytest, sign-off)
-     - 260 s
+     - 260 s at 3851fb3, 271 s at f25ffe6
 
 Known weaknesses
 ----------------
