@@ -59,10 +59,6 @@ print 10/(last-first)
     return float(frequency.group(1)) / 1e6, -float(supply.group(1)) * 1e6
 
 
-def measured_frequency(folder, control):
-    return measured(folder, control)[0]
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     assert NETLIST.exists(), "run make extract first"
@@ -75,7 +71,7 @@ def bench(tmp_path_factory):
 
 
 def test_end_frequencies_agree_with_ngspice_measure(bench, tmp_path):
-    assert bench["f_min_mhz"] == pytest.approx(measured_frequency(tmp_path, 0.4), rel=0.01)
+    assert bench["f_min_mhz"] == pytest.approx(measured(tmp_path, 0.4)[0], rel=0.01)
     frequency, supply = measured(tmp_path, 1.4)
     assert bench["f_max_mhz"] == pytest.approx(frequency, rel=0.01)
     assert bench["supply_1v4_ua"] == pytest.approx(supply, rel=0.03)
@@ -83,7 +79,7 @@ def test_end_frequencies_agree_with_ngspice_measure(bench, tmp_path):
 
 def test_kvco_agrees_with_a_secant_at_the_lock_point(bench, tmp_path):
     control = bench["vctrl_200mhz_v"]
-    lower = measured_frequency(tmp_path, round(control - 0.02, 4))
-    upper = measured_frequency(tmp_path, round(control + 0.02, 4))
+    lower, _ = measured(tmp_path, round(control - 0.02, 4))
+    upper, _ = measured(tmp_path, round(control + 0.02, 4))
     assert (lower + upper) / 2 == pytest.approx(200, rel=0.02)
     assert bench["kvco_mhz_per_v"] == pytest.approx((upper - lower) / 0.04, rel=0.05)
