@@ -1,0 +1,114 @@
+"""The mach-skew command."""
+
+import argparse
+import dataclasses
+import json
+import os
+import sys
+
+from . import budget as budget_module
+from .converter import InputError, load
+
+
+class Parser(argparse.ArgumentParser):
+    # one line on bad arguments, like every other input error
+    def error(self, message):
+        raise InputError(message)
+
+
+def budget_rows(converter, result):
+    backoff = result.backoff
+    timing = result.timing
+    return [
+        ("additive SNR", f"{result.additive_snr_db:.2f}", "dB", f"{converter.noise_bits:g} bits of noise"),
+        ("best back-off", f"{backoff.dbfs:.2f}", "dBFS", "Gaussian input, rms against the full-scale peak"),
+        ("  against a sine", f"{backoff.against_sine_db:.2f}", "dB", "against a full-scale sine"),
+        ("  SNR there", f"{backoff.snr_db:.2f}", "dB", "noise and clipping"),
+        ("skew SNR", f"{result.skew_snr_db:.2f}", "dB",
+         f"less the back-off and {budget_module.BROADBAND_RELIEF_DB:.2f} dB broadband relief"),
+        ("skew budget", f"{result.skew_rms_s * 1e12:.2f}", "ps rms", f"at f_max = {converter.f_max / 1e6:g} MHz"),
+        ("  SNR with it", f"{result.snr_with_skew_db:.2f}", "dB", "noise, clipping and skew at the budget"),
+        ("gain target", f"{result.gain_target_db:.2f}", "dB",
+         f"rms slice gain mismatch under {result.gain_target_fraction * 100:.3f} %"),
+        ("offset resolution", f"{result.offset_bits:.2f}", "bits",
+         f"rms offset under {result.offset_fraction * 1e6:.1f} ppm of the full-scale range "
+         f"({converter.offset_margin_bits:g} bit margin, {converter.channel_bw / 1e6:g} MHz channels)"),
+        ("static skew", f"{timing.static_skew_s * 1e12:.2f}", "ps rms", "share: phase_skew row, rms of the four phases"),
+        ("periodic error", f"{timing.periodic_s * 1e12:.2f}", "ps rms", "share: reference spur"),
+        ("random jitter", f"{timing.random_s * 1e12:.2f}", "ps rms", "share: absolute jitter, the remainder"),
+    ]
+
+
+def budget_table(path, converter, result):
+    rows = budget_rows(converter, result)
+    widths = [max(len(row[column]) for row in rows) for column in range(3)]
+    lines = [
+        f"mach-skew budget {path}",
+        f"{converter.slices} slices at fs = {converter.fs / 1e6:g} MHz, "
+        f"f_ref = {converter.f_ref / 1e6:g} MHz x {converter.divide}",
+        "",
+    ]
+    for name, value, unit, note in rows:
+        lines.append(f"{name:<{widths[0]}}  {value:>{widths[1]}}  {unit:<{widths[2]}}  {note}")
+    return "\n".join(lines)
+
+
+def budget_json(path, converter, result):
+    return json.dumps({
+        "converter": str(path),
+        "inputs": dataclasses.asdict(converter),
+        "additive_snr_db": result.additive_snr_db,
+        "backoff_dbfs": result.backoff.dbfs,
+        "backoff_sine_db": result.backoff.against_sine_db,
+        "backoff_snr_db": result.backoff.snr_db,
+        "broadband_relief_db": budget_module.BROADBAND_RELIEF_DB,
+        "skew_snr_db": result.skew_snr_db,
+        "skew_rms_ps": result.skew_rms_s * 1e12,
+        "snr_with_skew_db": result.snr_with_skew_db,
+        "gain_target_db": result.gain_target_db,
+        "gain_target_pct": result.gain_target_fraction * 100,
+        "offset_bits": result.offset_bits,
+        "offset_ppm": result.offset_fraction * 1e6,
+        "static_skew_ps": result.timing.static_skew_s * 1e12,
+        "periodic_ps": result.timing.periodic_s * 1e12,
+        "random_jitter_ps": result.timing.random_s * 1e12,
+    }, indent=2)
+
+
+def run_budget(arguments):
+    converter = load(arguments.converter)
+    try:
+        result = budget_module.converter_budget(converter)
+    except budget_module.BudgetError as error:
+        raise InputError(f"{arguments.converter}: {error}") from None
+    if arguments.json:
+        return budget_json(arguments.converter, converter, result)
+    return budget_table(arguments.converter, converter, result)
+
+
+def parser():
+    top = Parser(prog="mach-skew", description="Sizes the sampling-clock PLL of a time-interleaved ADC.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    budget = commands.add_parser("budget", help="back-off, skew, gain and offset budgets of the converter")
+    budget.add_argument("converter", help="converter file, for example design/converter.toml")
+    budget.add_argument("--json", action="store_true", help="print JSON instead of the table")
+    budget.set_defaults(run=run_budget)
+    return top
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+        output = arguments.run(arguments)
+    except InputError as error:
+        print(f"mach-skew: {error}", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(output + "\n")
+        sys.stdout.flush()
+    except OSError as error:
+        # Point stdout at /dev/null, or the interpreter's own flush at exit prints a traceback.
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        print(f"mach-skew: cannot write the output ({error.strerror or error})", file=sys.stderr)
+        return 2
+    return 0

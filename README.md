@@ -4,10 +4,20 @@ mach-skew sizes the sampling-clock PLL of a four-slice time-interleaved ADC on S
 
 The first cell through the whole flow is the current-starved ring VCO (doc/vco.rst). The other cells of the PLL are listed in signoff/pending until they are built.
 
+The tool's first step is built. It turns the converter of design/converter.toml into its back-off, skew, gain and offset budgets and splits the skew budget between static skew, the periodic error at f_ref and random jitter (doc/budget.rst):
+
+    mach-skew budget design/converter.toml          # a table
+    mach-skew budget design/converter.toml --json   # the same figures as JSON
+
 ## Set-up
 
+    python3 -m venv .venv
+    .venv/bin/pip install -r requirements.txt
+    .venv/bin/pip install --no-deps --no-build-isolation -e .
     make          # netlists, layouts and sign-off of every cell
     make test     # the tests, then sign-off; this is what CI runs
+
+numpy 2.4.6 and scipy 1.17.1 are the newest releases that the package registry serves for Python 3.11, the Python of this machine. The tests run pytest from the project's root, so they and signoff's planted faults use the mach_skew folder of the tree that they run in.
 
 `make lock` copies the locked specification from ../shared/lock into the project (developers only, CI never reads it).
 
@@ -20,7 +30,8 @@ The first cell through the whole flow is the current-starved ring VCO (doc/vco.r
 | ngspice | the benches in benches/ |
 | Netgen and KLayout | run by signoff for LVS and DRC |
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification table over corners |
-| Python 3.11 with pytest | bench post scripts and their tests (.ci/run installs pytest into .venv) |
+| Python 3.11 | the mach-skew tool, bench post scripts and their tests |
+| numpy, scipy, sympy, jinja2, spicelib | mach-skew's dependencies, pinned in pyproject.toml and, with pytest and their own dependencies, in requirements.txt; .ci/run installs them and mach-skew into .venv |
 | sky130A | the process kit, in $PDK_ROOT |
 
 `signoff` is a tool that the project needs and does not contain. Its configuration is signoff/pll.toml, which includes signoff/pll.limits.toml, an exact copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -29,10 +40,11 @@ The first cell through the whole flow is the current-starved ring VCO (doc/vco.r
 
 | Folder | Contents |
 |---|---|
-| design/ | the parameter file design/pll_params.tcl that schematics and layouts read |
+| mach_skew/ | the tool, installed as the command `mach-skew` |
+| design/ | the converter file design/converter.toml, and the parameter file design/pll_params.tcl that schematics and layouts read |
 | xschem/ | schematics and symbols |
 | layout/ | Magic scripts that draw each cell |
 | benches/ | ngspice benches and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
-| tests/ | pytest tests of the project's own scripts |
+| tests/ | pytest tests of the tool and the project's own scripts; tests/cases/ holds their input files and tests/faults/ the planted faults |
