@@ -87,11 +87,11 @@ def test_additive_noise_matches_a_full_scale_sine():
 
 
 @pytest.mark.parametrize("noise_bits, paper_dbfs", [(6.3, 11.0), (8.3, 12.0)])
-def test_best_backoff_against_figure_12(noise_bits, paper_dbfs, compare_with_paper):
+def test_best_backoff_against_figure_12(noise_bits, paper_dbfs, compare):
     ours = budget.optimal_backoff(noise_bits).dbfs
     difference = ours - paper_dbfs
     within = abs(difference) <= FIGURE_12_TOLERANCE_DB
-    compare_with_paper(
+    compare(
         f"best back-off, {noise_bits} bits (Fig. 12)", f"{paper_dbfs:.1f}", f"{ours:.2f}", "dBFS",
         f"{difference:+.2f} dB" + ("" if within else ", listed miss"),
     )
@@ -99,11 +99,11 @@ def test_best_backoff_against_figure_12(noise_bits, paper_dbfs, compare_with_pap
         pytest.xfail(f"listed miss: {ours:.2f} dBFS against {paper_dbfs} dBFS read from Figure 12")
 
 
-def test_peak_to_peak_skew_beside_the_paper(compare_with_paper):
+def test_peak_to_peak_skew_beside_the_paper(compare):
     sigma = budget.rms_skew_s(budget.skew_snr_db(62, 12), 1e9)
-    compare_with_paper("skew spread at +-2 sigma (III.F)", "3.75", f"{4 * sigma * 1e12:.2f}", "ps",
+    compare("skew spread at +-2 sigma (III.F)", "3.75", f"{4 * sigma * 1e12:.2f}", "ps",
                        "printed, never asserted")
-    compare_with_paper("skew spread at +-2 sigma of 869 fs", "3.75", f"{4 * 0.869:.2f}", "ps",
+    compare("skew spread at +-2 sigma of 869 fs", "3.75", f"{4 * 0.869:.2f}", "ps",
                        "printed, never asserted")
 
 
@@ -160,7 +160,7 @@ def test_clipping_error_against_monte_carlo(sigma):
     assert abs(budget.clipping_error(sigma) - mean) < 4 * standard_error
 
 
-def test_best_backoff_against_monte_carlo_at_6_3_bits():
+def test_best_backoff_against_monte_carlo_at_6_3_bits(compare):
     rng = np.random.default_rng(7)
     count = 4_000_000
     grid = np.arange(9.5, 12.0, 0.02)
@@ -173,7 +173,9 @@ def test_best_backoff_against_monte_carlo_at_6_3_bits():
         clipped = np.sum(np.maximum(sigma * tail - 1, 0) ** 2) / count
         snr.append(10 * math.log10(sigma * sigma / (budget.noise_power(6.3) + clipped)))
     best = grid[int(np.argmax(snr))]
-    assert best == pytest.approx(budget.optimal_backoff(6.3).dbfs, abs=0.1)
+    closed_form = budget.optimal_backoff(6.3).dbfs
+    compare("best back-off, 6.3 bits, Monte Carlo", f"{best:.2f}", f"{closed_form:.2f}", "dBFS", "within 0.1 dB")
+    assert best == pytest.approx(closed_form, abs=0.1)
 
 
 # skew SNR against a four-slice sampler
@@ -185,7 +187,7 @@ def slice_skews(rng, slices, rms):
     return skews * rms / math.sqrt(np.mean(skews**2))
 
 
-def test_tone_skew_snr_against_a_four_slice_sampler():
+def test_tone_skew_snr_against_a_four_slice_sampler(compare):
     rng = np.random.default_rng(31)
     fs, count, skew_rms = 200e6, 1 << 14, 3e-12
     tone_bin = 8111
@@ -197,12 +199,19 @@ def test_tone_skew_snr_against_a_four_slice_sampler():
     error = power.sum() - power[tone_bin] - power[0]
     measured_db = 10 * math.log10(power[tone_bin] / error)
     expected_db = -20 * math.log10(2 * math.pi * frequency * skew_rms)
+    compare("tone SNR, 3 ps skew, four-slice sampler", f"{measured_db:.2f}", f"{expected_db:.2f}", "dB",
+            "equation 5, within 0.3 dB")
     assert measured_db == pytest.approx(expected_db, abs=0.3)
 
 
 def broadband_skew_error(sigma, skew_rms, fs, f_max, slices, rng, tones=256, count=1 << 15):
-    """Mean squared error of a flat Gaussian multitone up to f_max, sampled with slice skews."""
-    frequencies = np.arange(1, tones + 1) * f_max / tones
+    """Mean squared error of a flat Gaussian multitone up to f_max, sampled with slice skews.
+
+    Each tone lies at random in its own slot of f_max / tones. Tones on a common
+    grid put their beat products on multiples of fs / slices, where they bias
+    the error by up to 0.6 dB with the skew pattern.
+    """
+    frequencies = (np.arange(1, tones + 1) - rng.uniform(0, 1, tones)) * f_max / tones
     phases = rng.uniform(0, 2 * np.pi, tones)
     amplitude = sigma * math.sqrt(2 / tones)
     skews = slice_skews(rng, slices, skew_rms)
@@ -213,7 +222,7 @@ def broadband_skew_error(sigma, skew_rms, fs, f_max, slices, rng, tones=256, cou
     return np.mean(ideal**2), np.mean((skewed - ideal) ** 2)
 
 
-def test_skew_budget_puts_the_skew_error_at_the_noise_floor():
+def test_skew_budget_puts_the_skew_error_at_the_noise_floor(compare):
     converter = load(CONVERTER)
     result = budget.converter_budget(converter)
     rng = np.random.default_rng(11)
@@ -222,6 +231,8 @@ def test_skew_budget_puts_the_skew_error_at_the_noise_floor():
     )
     assert 10 * math.log10(signal / result.backoff.sigma**2) == pytest.approx(0, abs=0.05)
     floor = budget.noise_power(converter.noise_bits)
+    compare("broadband skew error at the skew budget, sampler", f"{10 * math.log10(error / floor):+.3f}", "0",
+            "dB re noise", "equation 6 with relief, within 0.3 dB")
     assert 10 * math.log10(error / floor) == pytest.approx(0, abs=0.3), (
         f"broadband skew error {10 * math.log10(error / floor):+.2f} dB from the noise floor"
     )
