@@ -382,6 +382,17 @@ def write_bad_converter(case, path):
         path.write_text(text)
 
 
+def assert_refused(status, out, err, case, path, before):
+    """Exit 2 with one line on stderr, nothing on stdout, and no file made or changed."""
+    assert status == 2
+    assert out == ""
+    assert len(err.splitlines()) == 1, err
+    assert err.startswith("mach-skew: ")
+    assert BAD_CONVERTERS[case][1] in err
+    assert sorted(path.parent.iterdir()) == [path]
+    assert path.read_bytes() == before
+
+
 @pytest.mark.parametrize("case", sorted(BAD_CONVERTERS))
 @pytest.mark.parametrize("output", ["table", "json"])
 def test_bad_converter_gives_one_line_and_writes_nothing(case, output, tmp_path, monkeypatch, capsys):
@@ -393,25 +404,16 @@ def test_bad_converter_gives_one_line_and_writes_nothing(case, output, tmp_path,
     status = cli.main(["budget", path.name] + (["--json"] if output == "json" else []))
 
     captured = capsys.readouterr()
-    assert status == 2
-    assert captured.out == ""
-    assert len(captured.err.splitlines()) == 1, captured.err
-    assert captured.err.startswith("mach-skew: ")
-    assert BAD_CONVERTERS[case][1] in captured.err
-    assert sorted(tmp_path.iterdir()) == [path]
-    assert path.read_bytes() == before
+    assert_refused(status, captured.out, captured.err, case, path, before)
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing_key", "one_slice", "f_max_past_nyquist", "zero_fs", "shares_too_large"])
 def test_bad_converter_in_a_process_of_its_own(case, tmp_path):
     path = tmp_path / "converter.toml"
     write_bad_converter(case, path)
+    before = path.read_bytes()
     result = run_tool("budget", path.name, cwd=tmp_path)
-    assert result.returncode == 2
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert BAD_CONVERTERS[case][1] in result.stderr
-    assert sorted(tmp_path.iterdir()) == [path]
+    assert_refused(result.returncode, result.stdout, result.stderr, case, path, before)
 
 
 def test_unwritable_output_gives_one_line(tmp_path):
