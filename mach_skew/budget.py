@@ -125,7 +125,6 @@ def offset_bits(noise_bits, margin_bits, fs, channel_bw, slices):
 
 @dataclass(frozen=True)
 class TimingSplit:
-    total_s: float
     static_skew_s: float
     periodic_s: float
     random_s: float
@@ -144,7 +143,7 @@ def split_timing(total_s, static_skew_s, periodic_s):
             f"static skew and periodic shares ({fixed * 1e12:.4g} ps rms) leave nothing "
             f"of the {total_s * 1e12:.4g} ps skew budget for random jitter"
         )
-    return TimingSplit(total_s, static_skew_s, periodic_s, math.sqrt(remainder))
+    return TimingSplit(static_skew_s, periodic_s, math.sqrt(remainder))
 
 
 @dataclass(frozen=True)

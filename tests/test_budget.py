@@ -26,11 +26,11 @@ CASES = ROOT / "tests" / "cases"
 FIGURE_12_TOLERANCE_DB = 0.5
 
 
-def run_tool(*arguments, cwd=ROOT):
+def run_tool(*arguments, cwd=ROOT, stdout=subprocess.PIPE):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run(
         [sys.executable, "-m", "mach_skew", *arguments],
-        cwd=cwd, env=environment, capture_output=True, text=True, check=False,
+        cwd=cwd, env=environment, stdout=stdout, stderr=subprocess.PIPE, text=True, check=False,
     )
 
 
@@ -418,10 +418,7 @@ def test_bad_converter_in_a_process_of_its_own(case, tmp_path):
 
 def test_unwritable_output_gives_one_line(tmp_path):
     with open("/dev/full", "w") as full:
-        result = subprocess.run(
-            [sys.executable, "-m", "mach_skew", "budget", str(CONVERTER)], cwd=ROOT, stdout=full,
-            stderr=subprocess.PIPE, text=True, check=False, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-        )
+        result = run_tool("budget", str(CONVERTER), stdout=full)
     assert result.returncode == 2
     assert result.stderr.strip() == "mach-skew: cannot write the output (No space left on device)"
 
