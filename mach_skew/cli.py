@@ -7,7 +7,8 @@ import os
 import sys
 
 from . import budget as budget_module
-from .converter import InputError, load
+from . import loop_design, tables
+from .converter import InputError, load, load_choices
 
 
 class Parser(argparse.ArgumentParser):
@@ -75,15 +76,35 @@ def budget_json(path, converter, result):
     }, indent=2)
 
 
-def run_budget(arguments):
-    converter = load(arguments.converter)
+def converter_budget(path):
+    converter = load(path)
     try:
-        result = budget_module.converter_budget(converter)
+        return converter, budget_module.converter_budget(converter)
     except budget_module.BudgetError as error:
-        raise InputError(f"{arguments.converter}: {error}") from None
+        raise InputError(f"{path}: {error}") from None
+
+
+def run_budget(arguments):
+    converter, result = converter_budget(arguments.converter)
     if arguments.json:
         return budget_json(arguments.converter, converter, result)
     return budget_table(arguments.converter, converter, result)
+
+
+def run_loop(arguments):
+    converter, result = converter_budget(arguments.converter)
+    choices = load_choices(arguments.converter)
+    spec = loop_design.read_spec(arguments.spec)
+    tuning = tables.read_tuning(arguments.tuning)
+    passives = tables.read_passives(arguments.passives)
+    nfet, _, _ = tables.read_sweeps(arguments.nfet, choices.bias_diode_l_um, choices.vdd / 2)
+    gamma_n, _ = tables.read_gamma(arguments.noise_nfet, choices.pump_mirror_l_um)
+    gamma_p, _ = tables.read_gamma(arguments.noise_pfet, choices.pump_mirror_l_um)
+    design = loop_design.design_loop(converter, result, choices, spec, tuning, passives, nfet, gamma_n, gamma_p)
+    if arguments.json:
+        return json.dumps(loop_design.as_dict(design), indent=2)
+    sources = (arguments.converter, arguments.tuning)
+    return "\n".join(loop_design.report_lines(design, sources))
 
 
 def parser():
@@ -93,6 +114,17 @@ def parser():
     budget.add_argument("converter", help="converter file, for example design/converter.toml")
     budget.add_argument("--json", action="store_true", help="print JSON instead of the table")
     budget.set_defaults(run=run_budget)
+
+    loop = commands.add_parser("loop", help="pump current, filter and the loop's figures at every corner")
+    loop.add_argument("converter", help="converter file with [loop] and [noise] tables")
+    loop.add_argument("--tuning", default="data/vco_tuning_extracted.csv", help="VCO tuning table")
+    loop.add_argument("--passives", default="data/passives.csv", help="resistor and MIM table")
+    loop.add_argument("--nfet", default="data/mos_nfet_01v8.csv", help="nfet table, for the bias")
+    loop.add_argument("--noise-nfet", default="data/mos_noise_nfet_01v8.csv", help="nfet noise table")
+    loop.add_argument("--noise-pfet", default="data/mos_noise_pfet_01v8.csv", help="pfet noise table")
+    loop.add_argument("--spec", default="signoff/pll.limits.toml", help="corners and limits")
+    loop.add_argument("--json", action="store_true", help="print JSON instead of the tables")
+    loop.set_defaults(run=run_loop)
     return top
 
 

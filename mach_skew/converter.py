@@ -80,7 +80,7 @@ def load(path):
     """Read and check a converter file; every fault is an InputError of one line."""
     where = str(path)
     data = read_toml(path)
-    no_other_keys(data, TOP_KEYS + ("shares",), where)
+    no_other_keys(data, TOP_KEYS + ("shares", "loop", "noise"), where)
 
     noise_bits = number(data, "noise_bits", where)
     slices = whole_number(data, "slices", where)
@@ -138,4 +138,119 @@ def load(path):
         offset_margin_bits=float(margin),
         static_skew_s=static_skew_ps * 1e-12,
         periodic_s=periodic_ps * 1e-12,
+    )
+
+
+@dataclass(frozen=True)
+class LoopChoices:
+    """The loop's own choices and the noise shares of random jitter, from [loop] and [noise]."""
+    vdd: float
+    crossover_divisor: float
+    phase_margin_deg: float
+    crossover_window_hz: tuple
+    sampled_margin_min_deg: float
+    kvco_max_hz_per_v: float
+    control_low_v: float
+    control_high_v: float
+    reset_pulse_s: float
+    updn_mismatch: float
+    mim_area_um2: float
+    bias_diode_l_um: float
+    bias_gm_over_id: float
+    lock_preset_v: float
+    lock_start_span_s: float
+    lock_start_steps: int
+    lock_band_s: float
+    resistor_s: float
+    control_path_s: float
+    ring_s: float
+    pump_s: float
+    ring_excess_db: float
+    pump_gm_over_id: float
+    pump_mirror_l_um: float
+
+
+LOOP_KEYS = ("vdd", "crossover_divisor", "phase_margin_deg", "crossover_window_mhz", "sampled_margin_min_deg",
+             "kvco_max_mhz_per_v", "control_low_v", "control_high_v", "reset_pulse_ps", "updn_mismatch_pct",
+             "mim_area_um2", "bias_diode_l_um", "bias_gm_over_id", "lock_preset_mv", "lock_start_span_ns",
+             "lock_start_steps", "lock_band_ps")
+NOISE_KEYS = ("resistor_ps", "control_path_ps", "ring_ps", "pump_ps", "ring_excess_db",
+              "pump_gm_over_id", "pump_mirror_l_um")
+
+
+def table(data, name, where):
+    if name not in data:
+        raise InputError(f"{where}: missing table [{name}]")
+    if not isinstance(data[name], dict):
+        raise InputError(f"{where}: '{name}' must be a table")
+    return data[name], f"{where} [{name}]"
+
+
+def positive(table_, key, where):
+    value = number(table_, key, where)
+    if value <= 0:
+        raise InputError(f"{where}: '{key}' must be positive, not {value}")
+    return float(value)
+
+
+def load_choices(path):
+    """Read and check the [loop] and [noise] tables of a converter file."""
+    where = str(path)
+    data = read_toml(path)
+    loop, loop_where = table(data, "loop", where)
+    noise, noise_where = table(data, "noise", where)
+    no_other_keys(loop, LOOP_KEYS, loop_where)
+    no_other_keys(noise, NOISE_KEYS, noise_where)
+
+    if "crossover_window_mhz" not in loop:
+        raise InputError(f"{loop_where}: missing key 'crossover_window_mhz'")
+    window = loop["crossover_window_mhz"]
+    if (not isinstance(window, list) or len(window) != 2
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in window)
+            or not 0 < window[0] < window[1] or not math.isfinite(window[1])):
+        raise InputError(f"{loop_where}: 'crossover_window_mhz' must be two rising positive numbers, not {window!r}")
+
+    margin = positive(loop, "phase_margin_deg", loop_where)
+    if margin >= 90:
+        raise InputError(f"{loop_where}: 'phase_margin_deg' must be under 90, not {margin:g}")
+    low = positive(loop, "control_low_v", loop_where)
+    high = positive(loop, "control_high_v", loop_where)
+    vdd = positive(loop, "vdd", loop_where)
+    if not low < high <= vdd:
+        raise InputError(f"{loop_where}: the control range {low:g} to {high:g} V must rise and stay within vdd")
+    mismatch = number(loop, "updn_mismatch_pct", loop_where)
+    if not 0 <= mismatch < 100:
+        raise InputError(f"{loop_where}: 'updn_mismatch_pct' must be from 0 to under 100, not {mismatch:g}")
+    steps = whole_number(loop, "lock_start_steps", loop_where)
+    if steps < 2:
+        raise InputError(f"{loop_where}: 'lock_start_steps' must be at least 2, not {steps}")
+    excess = number(noise, "ring_excess_db", noise_where)
+    if excess < 0:
+        raise InputError(f"{noise_where}: 'ring_excess_db' must not be negative, not {excess:g}")
+
+    return LoopChoices(
+        vdd=vdd,
+        crossover_divisor=positive(loop, "crossover_divisor", loop_where),
+        phase_margin_deg=margin,
+        crossover_window_hz=(window[0] * 1e6, window[1] * 1e6),
+        sampled_margin_min_deg=positive(loop, "sampled_margin_min_deg", loop_where),
+        kvco_max_hz_per_v=positive(loop, "kvco_max_mhz_per_v", loop_where) * 1e6,
+        control_low_v=low,
+        control_high_v=high,
+        reset_pulse_s=positive(loop, "reset_pulse_ps", loop_where) * 1e-12,
+        updn_mismatch=mismatch / 100,
+        mim_area_um2=positive(loop, "mim_area_um2", loop_where),
+        bias_diode_l_um=positive(loop, "bias_diode_l_um", loop_where),
+        bias_gm_over_id=positive(loop, "bias_gm_over_id", loop_where),
+        lock_preset_v=positive(loop, "lock_preset_mv", loop_where) * 1e-3,
+        lock_start_span_s=positive(loop, "lock_start_span_ns", loop_where) * 1e-9,
+        lock_start_steps=steps,
+        lock_band_s=positive(loop, "lock_band_ps", loop_where) * 1e-12,
+        resistor_s=positive(noise, "resistor_ps", noise_where) * 1e-12,
+        control_path_s=positive(noise, "control_path_ps", noise_where) * 1e-12,
+        ring_s=positive(noise, "ring_ps", noise_where) * 1e-12,
+        pump_s=positive(noise, "pump_ps", noise_where) * 1e-12,
+        ring_excess_db=float(excess),
+        pump_gm_over_id=positive(noise, "pump_gm_over_id", noise_where),
+        pump_mirror_l_um=positive(noise, "pump_mirror_l_um", noise_where),
     )

@@ -1,0 +1,451 @@
+"""Loop synthesis: the review's worked values, the corner pickers, the limits and bad tables."""
+
+import dataclasses
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mach_skew import loop as phase
+from mach_skew import loop_design, tables
+from mach_skew.budget import converter_budget
+from mach_skew.converter import InputError, load, load_choices
+
+sys.path.insert(0, str(Path(__file__).parent))
+import loop_tables  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CONVERTER = ROOT / "design" / "converter.toml"
+SPEC = ROOT / "signoff" / "pll.limits.toml"
+F_VCO = 200e6
+HOT = 398.15
+
+
+def review_loop(icp=20e-6, kvco=200e6, crossover=1e6, margin=60):
+    flt = phase.synthesise(icp * kvco / 16, crossover, margin)
+    return phase.Loop(icp, kvco, flt, 16, 12.5e6)
+
+
+def design_from(folder, vco=loop_tables.VCO, choices=None):
+    paths = loop_tables.write_all(folder, vco)
+    converter = load(CONVERTER)
+    choices = choices or load_choices(CONVERTER)
+    nfet, _, _ = tables.read_sweeps(paths["nfet"], choices.bias_diode_l_um, 0.9)
+    gamma_n, _ = tables.read_gamma(paths["noise_nfet"], choices.pump_mirror_l_um)
+    gamma_p, _ = tables.read_gamma(paths["noise_pfet"], choices.pump_mirror_l_um)
+    return loop_design.design_loop(
+        converter, converter_budget(converter), choices, loop_design.read_spec(SPEC),
+        tables.read_tuning(paths["tuning"]), tables.read_passives(paths["passives"]), nfet, gamma_n, gamma_p)
+
+
+# the review's worked values
+
+def test_filter_of_the_first_plan(compare):
+    lp = review_loop()
+    compare("first-plan filter C1", "21.9 pF (review)", f"{lp.filter.c1 * 1e12:.2f}", "pF", "within 1 %")
+    assert lp.filter.c1 == pytest.approx(21.9e-12, rel=0.01)
+    assert lp.filter.c2 == pytest.approx(1.7e-12, rel=0.01)
+    assert lp.filter.r == pytest.approx(27.1e3, rel=0.01)
+    assert phase.crossover(lp) == pytest.approx(1e6, rel=1e-6)
+    assert phase.phase_margin(lp) == pytest.approx(60, abs=1e-6)
+
+
+def test_sampled_margin_of_the_review(compare):
+    sampled = phase.sampled_margin(review_loop())
+    compare("sampled margin at f_ref/12", "about 56 deg (DR10)", f"{sampled.margin_deg:.2f}", "deg", "within 1 deg")
+    assert sampled.margin_deg == pytest.approx(56, abs=1)
+    assert sampled.crossover > 1e6
+
+
+def test_sampled_loop_tends_to_the_continuous_one():
+    lp = review_loop()
+    for frequency in (1e4, 1e5):
+        assert lp.sampled_open_loop(frequency) == pytest.approx(lp.open_loop(frequency), rel=0.02)
+
+
+def test_resistor_share_of_the_reviews(compare):
+    first = review_loop()
+    cold = phase.resistor_jitter(first, 300.15, F_VCO) * 1e12
+    hot = phase.resistor_jitter(first, HOT, F_VCO) * 1e12
+    current = phase.resistor_jitter(review_loop(63e-6, 250e6), HOT, F_VCO) * 1e12
+    compare("resistor jitter, 20 uA, 200 MHz/V, 27 C", "4.1 ps (case C1)", f"{cold:.2f}", "ps", "within 3 %")
+    compare("resistor jitter, 20 uA, 200 MHz/V, 125 C", "4.7 ps (case C1)", f"{hot:.2f}", "ps", "within 3 %")
+    compare("resistor jitter, 63 uA, 250 MHz/V, 125 C", "2.95 ps (revised plan)", f"{current:.2f}", "ps", "within 3 %")
+    assert cold == pytest.approx(4.1, rel=0.03)
+    assert hot == pytest.approx(4.7, rel=0.03)
+    assert current == pytest.approx(2.95, rel=0.03)
+
+
+def test_resistor_share_ignores_the_crossover():
+    slow = phase.resistor_jitter(review_loop(crossover=0.8e6), HOT, F_VCO)
+    fast = phase.resistor_jitter(review_loop(crossover=1.25e6), HOT, F_VCO)
+    assert slow == pytest.approx(fast, rel=1e-4)
+
+
+def test_resistor_share_grows_with_root_of_kvco_over_icp():
+    low = phase.resistor_jitter(review_loop(60e-6, 200e6), HOT, F_VCO)
+    high = phase.resistor_jitter(review_loop(30e-6, 200e6), HOT, F_VCO)
+    assert high / low == pytest.approx(math.sqrt(2), rel=1e-4)
+
+
+def test_ring_share_against_the_first_order_estimate(compare):
+    """The architecture's estimate sqrt(pi a / f_c) / (2 pi f0) ignores the type-II loop's peaking."""
+    lp = review_loop(63e-6, 250e6, 0.8e6)
+    ceiling = phase.ring_ceiling(lp, 4e-12, F_VCO)
+    first_order = (4e-12 * 2 * math.pi * F_VCO) ** 2 * 0.8e6 / math.pi
+    compare("white FM a for 4 ps at 0.8 MHz", f"{first_order:.2f} Hz (first order)", f"{ceiling:.2f}", "Hz",
+            "exact integral; smaller by the loop's peaking")
+    assert phase.ring_jitter(lp, ceiling, F_VCO) == pytest.approx(4e-12, rel=1e-6)
+    assert 0.6 * first_order < ceiling < first_order
+
+
+def test_ring_power_of_the_architecture(compare):
+    """4 ps at 0.8 MHz and 125 C needs about 0.5 mW within 3 dB of the bound, by the first-order estimate."""
+    first_order = (4e-12 * 2 * math.pi * F_VCO) ** 2 * 0.8e6 / math.pi
+    power = phase.ring_power(first_order, HOT, F_VCO, 3.0)
+    compare("ring power for 4 ps at 0.8 MHz, 3 dB", "about 0.5 mW (architecture)", f"{power * 1e3:.3f}", "mW",
+            "within 10 %")
+    assert power == pytest.approx(0.5e-3, rel=0.1)
+    assert phase.ring_white_fm(power, HOT, F_VCO, 3.0) == pytest.approx(first_order)
+
+
+def test_period_jitter_of_white_fm():
+    assert phase.period_jitter(8.0, 200e6) == pytest.approx(math.sqrt(8.0 / 200e6**3))
+    assert phase.period_jitter(8.0, 200e6, 4) == pytest.approx(2 * phase.period_jitter(8.0, 200e6))
+
+
+def test_control_path_ceiling_keeps_its_share():
+    lp = review_loop(63e-6, 250e6)
+    ceiling = phase.control_path_ceiling(lp, 3e-12, HOT, F_VCO)
+    assert phase.control_path_jitter(lp, ceiling, HOT, F_VCO) == pytest.approx(3e-12, rel=1e-6)
+    assert phase.control_path_jitter(lp, 2 * ceiling, HOT, F_VCO) == pytest.approx(3e-12 * math.sqrt(2), rel=1e-6)
+
+
+def test_pump_noise_in_band_is_n_times_2pi_over_icp():
+    lp = review_loop(63e-6, 250e6)
+    assert abs(phase.pump_transfer(lp, 1e3)) == pytest.approx(2 * math.pi * 16 / 63e-6, rel=1e-3)
+
+
+# static error and spur
+
+@pytest.mark.parametrize("up, down, expected_ps", [
+    (2.0, 1.0, -200.0),
+    (1.0, 2.0, 200.0),
+    (1.03, 1.0, -6.0),
+    (1.0, 1.03, 6.0),
+    (1.0, 1.0, 0.0),
+])
+def test_static_error_of_unequal_currents(up, down, expected_ps):
+    assert phase.static_phase_error(200e-12, up, down) * 1e12 == pytest.approx(expected_ps, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(1.03e-6, 1e-6), (1e-6, 1.03e-6)])
+def test_locked_pulses_carry_no_net_charge(up, down):
+    pulses = phase.pump_pulses(200e-12, up, down)
+    assert sum(width * current for _, width, current in pulses) == pytest.approx(0, abs=1e-24)
+
+
+def test_spur_and_periodic_share(compare):
+    compare("spur of 1 ps rms periodic error", "about -61 dBc (architecture)",
+            f"{phase.spur_from_periodic(1e-12, F_VCO):.2f}", "dBc", "within 0.5 dB")
+    assert phase.spur_from_periodic(1e-12, F_VCO) == pytest.approx(-61, abs=0.5)
+    assert phase.periodic_from_spur(-40, F_VCO) * 1e12 == pytest.approx(11.3, abs=0.1)
+    assert phase.periodic_from_spur(phase.spur_from_periodic(1e-12, F_VCO), F_VCO) == pytest.approx(1e-12)
+
+
+def test_ripple_spur_against_a_hand_calculation(compare):
+    """The f_ref line of two short pulses is about (2/T) w |integral of t i(t)| for w t << 1."""
+    lp = review_loop(63e-6, 250e6)
+    up, down = 63e-6 * 1.03, 63e-6
+    pulses = phase.pump_pulses(200e-12, up, down)
+    moment = sum(current * ((start + width) ** 2 - start**2) / 2 for start, width, current in pulses)
+    omega = 2 * math.pi * lp.f_ref
+    line = 2 * omega * abs(moment) / lp.period
+    control = line * abs(lp.impedance(lp.f_ref) / (1 + lp.open_loop(lp.f_ref)))
+    beta = lp.kvco * control / lp.f_ref
+    hand = 20 * math.log10(beta / 2)
+    ours = phase.ripple(lp, 200e-12, up, down, F_VCO, 4).spur_dbc
+    compare("reference spur from 3 % mismatch", f"{hand:.2f} dBc (hand)", f"{ours:.2f}", "dBc", "within 0.5 dB")
+    assert ours == pytest.approx(hand, abs=0.5)
+
+
+def test_ripple_splits_grid_skew_from_periodic_error():
+    lp = review_loop(63e-6, 250e6)
+    ripple = phase.ripple(lp, 200e-12, 2 * 63e-6, 63e-6, F_VCO, 4)
+    assert ripple.periodic_s > 0 and ripple.grid_skew_s > 0
+    assert ripple.spur_dbc < -40
+
+
+# lock
+
+def test_lock_from_every_start_in_the_reviews_window():
+    lp = review_loop(63e-6, 250e6)
+    times = []
+    for start in (-80e-9, -40e-9, 0.0, 40e-9, 80e-9):
+        for preset in (0.1, -0.1):
+            run = phase.simulate_lock(lp, F_VCO, 0.9, preset, start, up=63e-6 * 1.03, down=63e-6)
+            assert run.settled
+            times.append(run.lock_time)
+    assert 1.0e-6 < min(times) and max(times) < 3.4e-6
+
+
+def test_loop_without_its_zero_never_locks():
+    lp = review_loop(63e-6, 250e6)
+    ringing = dataclasses.replace(lp, filter=phase.Filter(1.0, lp.filter.c1, lp.filter.c2))
+    run = phase.simulate_lock(ringing, F_VCO, 0.9, 0.1, 0.0)
+    assert not run.settled
+    assert run.lock_time == pytest.approx(4.64e-6)
+
+
+def test_lock_run_counts_errors_from_each_reference_edge():
+    lp = review_loop(63e-6, 250e6)
+    run = phase.simulate_lock(lp, F_VCO, 0.9, 0.0, 10e-9, horizon_s=1e-6)
+    assert run.errors[0] == pytest.approx(-10e-9, abs=0.2e-9)
+    assert all(abs(error) < 10.1e-9 for error in run.errors)
+
+
+def test_start_before_time_zero_is_refused():
+    with pytest.raises(phase.LoopError):
+        phase.simulate_lock(review_loop(), F_VCO, 0.9, 0.1, -81e-9)
+
+
+# the corner pickers
+
+@pytest.mark.parametrize("values, greatest, expected", [
+    ((1, 3, 2), True, 1),
+    ((3, 1, 2), True, 0),
+    ((1, 3, 2), False, 0),
+    ((3, 1, 2), False, 1),
+    ((2, 2, 1), True, 0),
+])
+def test_pick_in_both_orders(values, greatest, expected):
+    items = list(enumerate(values))
+    assert loop_design.pick(items, lambda item: item[1], greatest) == items[expected]
+
+
+def test_ff_hot_with_the_highest_low_end_is_picked(tmp_path):
+    vco = dict(loop_tables.VCO, ff_hot=(0.70, 230.0), ff_cold=(0.80, 240.0))
+    design = design_from(tmp_path, vco)
+    lows = {r.corner.name: r.vco.f_low for r in design.results}
+    assert max(lows, key=lows.get) == "ff_hot"
+    assert design.picks["highest f_low"] == "ff_hot"
+
+
+def test_low_end_pick_follows_the_values(tmp_path):
+    vco = dict(loop_tables.VCO, ff_hot=(0.82, 230.0), ff_cold=(0.70, 240.0))
+    assert design_from(tmp_path, vco).picks["highest f_low"] == "ff_cold"
+
+
+@pytest.mark.parametrize("cold_kvco, expected", [(400.0, "ss_cold"), (150.0, "ss_hot")])
+def test_resistor_rule_picks_the_largest_kvco_t_over_icp(tmp_path, cold_kvco, expected):
+    vco = dict(loop_tables.VCO, ss_cold=(1.0, cold_kvco))
+    design = design_from(tmp_path, vco)
+    ratios = {r.corner.name: r.noise_ratio for r in design.results}
+    assert max(ratios, key=ratios.get) == expected
+    assert design.rule_corner == expected
+    rule = next(r for r in design.results if r.corner.name == expected)
+    assert rule.resistor_s == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_filter_is_centred_on_the_extreme_loop_gains(tmp_path):
+    design = design_from(tmp_path)
+    gains = [r.loop.icp * r.loop.kvco * r.loop.filter.r for r in design.results]
+    crossings = [r.crossover for r in design.results]
+    assert math.sqrt(min(crossings) * max(crossings)) == pytest.approx(design.crossover_target, rel=0.05)
+    assert max(gains) / min(gains) > 1.2
+
+
+# limits, each just past
+
+def verdicts_for(**changes):
+    corner = loop_design.Corner("tt", "tt", 27)
+    vco = loop_design.VcoPoint(0.9, 200e6, 100e6, 300e6, 100e-6)
+    result = loop_design.CornerResult(
+        corner=corner, vco=vco, r_factor=1, c_factor=1, bias=1, crossover=1e6, margin_deg=60,
+        sampled=phase.Sampled(1.03e6, 56), resistor_s=2e-12, ring_s=3e-12, pump_s=0.5e-12,
+        static_s=-6e-12, ripple=phase.Ripple(-100, 1e-15, 1e-16),
+        lock={"above": (2e-6, 0.0, True), "below": (2e-6, 0.0, True)})
+    for key, value in changes.items():
+        if key == "vco":
+            result.vco = dataclasses.replace(vco, **value)
+        else:
+            setattr(result, key, value)
+    converter = load(CONVERTER)
+    verdicts = loop_design.judge([result], load_choices(CONVERTER), loop_design.read_spec(SPEC),
+                                 converter_budget(converter), converter)
+    return {verdict.item: verdict.met for verdict in verdicts}
+
+
+@pytest.mark.parametrize("changes, item, met", [
+    ({"crossover": 0.8e6 * (1 - 1e-6)}, "f_c, continuous", False),
+    ({"crossover": 0.8e6 * (1 + 1e-6)}, "f_c, continuous", True),
+    ({"crossover": 1.25e6 * (1 + 1e-6)}, "f_c, continuous", False),
+    ({"crossover": 1.25e6 * (1 - 1e-6)}, "f_c, continuous", True),
+    ({"sampled": phase.Sampled(1e6, 44.999)}, "sampled phase margin", False),
+    ({"sampled": phase.Sampled(1e6, 45.001)}, "sampled phase margin", True),
+    ({"sampled": None}, "sampled phase margin", False),
+    ({"resistor_s": 3.0001e-12}, "filter resistor jitter", False),
+    ({"resistor_s": 2.9999e-12}, "filter resistor jitter", True),
+    ({"vco": {"kvco": 250.001e6}}, "K_vco at the lock point", False),
+    ({"vco": {"kvco": 249.999e6}}, "K_vco at the lock point", True),
+    ({"vco": {"f_low": 160.001e6}}, "f at 0.4 V (vco_low)", False),
+    ({"vco": {"f_high": 239.999e6}}, "f at 1.4 V (vco_high)", False),
+    ({"static_s": 60.001e-12}, "static phase error", False),
+    ({"static_s": -60.001e-12}, "static phase error", False),
+    ({"static_s": -59.999e-12}, "static phase error", True),
+    ({"lock": {"above": (4.001e-6, 0.0, True), "below": (1e-6, 0.0, True)}}, "lock time, preset above", False),
+    ({"lock": {"above": (3.999e-6, 0.0, False), "below": (1e-6, 0.0, True)}}, "lock time, preset above", True),
+    ({"ring_s": 4.001e-12}, "ring jitter at the VCO's power", False),
+    ({"pump_s": 1.001e-12}, "pump jitter", False),
+])
+def test_limit_just_past(changes, item, met):
+    assert verdicts_for(**changes)[item] is met
+
+
+def test_clean_corner_meets_everything():
+    assert all(verdicts_for().values())
+
+
+# the tuning curve
+
+def test_lock_point_of_a_parabola():
+    tuning = tables.Tuning("tt", "tt", 27, (0.8, 0.9, 1.0, 1.1), (180e6, 200e6, 215e6, 225e6), (1, 1, 1, 1))
+    control, kvco = loop_design.lock_point(tuning, 200e6)
+    assert control == pytest.approx(0.9)
+    assert kvco == pytest.approx(175e6, rel=1e-6)
+
+
+def test_lock_point_in_the_last_grid_interval():
+    controls = (0.5, 0.6, 0.7, 0.8)
+    tuning = tables.Tuning("tt", "tt", 27, controls, tuple(100e6 + 200e6 * (v - 0.5) + 100e6 * (v - 0.5) ** 2
+                                                         for v in controls), (1, 1, 1, 1))
+    control, kvco = loop_design.lock_point(tuning, 159e6)
+    exact = 0.5 + (-200 + math.sqrt(200**2 + 4 * 100 * 59)) / 200
+    assert control == pytest.approx(exact, rel=1e-9)
+    assert kvco == pytest.approx(200e6 + 200e6 * (exact - 0.5), rel=1e-9)
+
+
+def test_curve_that_never_reaches_the_lock_frequency_is_refused():
+    tuning = tables.Tuning("ss_cold", "ss", -40, (0.4, 0.9, 1.4), (50e6, 120e6, 190e6), (1, 1, 1))
+    with pytest.raises(InputError, match="never rises through 200 MHz"):
+        loop_design.lock_point(tuning, 200e6)
+
+
+# bad tables and files
+
+GOOD_TUNING = "\n".join([loop_tables.MARK, "corner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua",
+                         "tt,tt,27,nom,nom,0.8,180,50", "tt,tt,27,nom,nom,0.9,200,55", "tt,tt,27,nom,nom,1.0,220,60"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD_TUNING.replace(loop_tables.MARK, "# made by hand"), "generator"),
+    (GOOD_TUNING.replace("f_mhz", "freq"), "no column 'f_mhz'"),
+    (GOOD_TUNING.replace("0.9,200", "0.9,two hundred"), "not a number"),
+    (GOOD_TUNING.replace("0.9,200", "0.9,nan"), "not finite"),
+    (GOOD_TUNING.replace("1.0,220", "0.9,220"), "listed twice"),
+    (GOOD_TUNING.rsplit("\n", 1)[0], "3 needed"),
+    (GOOD_TUNING.replace("tt,tt,27,nom,nom,1.0", "tt,ss,27,nom,nom,1.0"), "disagree"),
+    (GOOD_TUNING.replace("1.0,220,60", "1.0,220"), "fields"),
+    (GOOD_TUNING.replace("0.8,180", "0.8,-180"), "negative"),
+    (loop_tables.MARK + "\ncorner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua", "no rows"),
+    ("", "generator"),
+])
+def test_garbled_tuning_table_is_refused(tmp_path, text, message):
+    path = tmp_path / "tuning.csv"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        tables.read_tuning(path)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(InputError, match="no such table"):
+        tables.read_tuning(tmp_path / "absent.csv")
+
+
+def test_passives_corner_listed_twice_is_refused(tmp_path):
+    path = loop_tables.write_passives(tmp_path / "passives.csv")
+    path.write_text(path.read_text() + "tt,tt,27,nom,nom,320,2.0,0.1\n")
+    with pytest.raises(InputError, match="listed twice"):
+        tables.read_passives(path)
+
+
+def test_tuning_table_without_a_specification_corner_is_refused(tmp_path):
+    vco = {name: value for name, value in loop_tables.VCO.items() if name != "ss_hot"}
+    with pytest.raises(InputError, match="no corner ss_hot"):
+        design_from(tmp_path, vco)
+
+
+def test_limits_file_without_a_row_is_refused(tmp_path):
+    text = SPEC.read_text().replace('name = "lock_time"', 'name = "lock_duration"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match="no row 'lock_time'"):
+        loop_design.read_spec(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("crossover_window_mhz = [0.8, 1.25]", "crossover_window_mhz = [1.25, 0.8]", "two rising"),
+    ("phase_margin_deg = 60", "phase_margin_deg = 90", "under 90"),
+    ("lock_start_steps = 32", "lock_start_steps = 1", "at least 2"),
+    ("updn_mismatch_pct = 3 ", "updn_mismatch_pct = -1 ", "from 0"),
+    ("resistor_ps = 3.0", "resistor_ps = 0", "positive"),
+    ("pump_ps = 1.0", "pump_ps = 1.0\nextra = 1", "unknown key 'extra'"),
+    ("[noise]", "[noise_shares]", "missing table \\[noise\\]"),
+])
+def test_bad_loop_choices_are_refused(tmp_path, old, new, message):
+    text = CONVERTER.read_text()
+    assert old in text
+    path = tmp_path / "converter.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(InputError, match=message):
+        load_choices(path)
+
+
+# the command
+
+def run_tool(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "mach_skew", *map(str, arguments)], cwd=cwd,
+                          capture_output=True, text=True, timeout=600)
+
+
+def table_arguments(paths):
+    return ["--tuning", paths["tuning"], "--passives", paths["passives"], "--nfet", paths["nfet"],
+            "--noise-nfet", paths["noise_nfet"], "--noise-pfet", paths["noise_pfet"]]
+
+
+def test_loop_command_prints_every_corner(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 0, done.stderr
+    for name, _, _ in loop_tables.CORNERS:
+        assert f"\n{name} " in done.stdout
+    assert "Verdicts:" in done.stdout
+
+
+def test_loop_command_json(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", CONVERTER, *table_arguments(paths), "--json")
+    assert done.returncode == 0, done.stderr
+    figures = json.loads(done.stdout)
+    assert set(figures["corners"]) == {name for name, _, _ in loop_tables.CORNERS}
+    assert figures["icp_a"] > 0 and figures["r_ohm"] > 0
+
+
+def test_loop_command_refuses_a_garbled_table_in_one_line(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    paths["passives"].write_text(paths["passives"].read_text().replace("320.0", "many"))
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert "not a number" in done.stderr
+
+
+def test_loop_command_refuses_a_converter_without_loop_choices(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", ROOT / "tests" / "cases" / "paper_converter.toml", *table_arguments(paths))
+    assert done.returncode == 2
+    assert "missing table [loop]" in done.stderr
