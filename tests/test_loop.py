@@ -449,3 +449,14 @@ def test_loop_command_refuses_a_converter_without_loop_choices(tmp_path):
     done = run_tool("loop", ROOT / "tests" / "cases" / "paper_converter.toml", *table_arguments(paths))
     assert done.returncode == 2
     assert "missing table [loop]" in done.stderr
+
+
+@pytest.mark.parametrize("scale, expected", [(1 + 1e-4, "ss_cold"), (1 - 1e-4, "ss_hot")])
+def test_resistor_rule_just_past_a_tie(tmp_path, scale, expected):
+    (tmp_path / "reference").mkdir()
+    reference = {r.corner.name: r for r in design_from(tmp_path / "reference").results}
+    hot, cold = reference["ss_hot"], reference["ss_cold"]
+    kvco = hot.noise_ratio * cold.bias / cold.corner.temp_k * scale
+    vco = dict(loop_tables.VCO, ss_cold=(1.0, kvco / 1e6))
+    (tmp_path / "tied").mkdir()
+    assert design_from(tmp_path / "tied", vco).rule_corner == expected
