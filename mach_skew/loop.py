@@ -156,8 +156,8 @@ def _error_transfer(loop, frequency):
     return 1 / (1 + loop.open_loop(frequency))
 
 
-def _seconds(phase_variance_cycles2_or_rad2, f_vco):
-    return math.sqrt(phase_variance_cycles2_or_rad2) / (2 * math.pi * f_vco)
+def _seconds(phase_variance_rad2, f_vco):
+    return math.sqrt(phase_variance_rad2) / (2 * math.pi * f_vco)
 
 
 def resistor_transfer(loop, frequency):
