@@ -422,7 +422,7 @@ def judge(results, choices, spec, budget, converter):
             r.pump_s <= choices.pump_s)
         for direction, (time, start, settled) in sorted(r.lock.items()):
             add(f"lock time, preset {direction}", name,
-                f"{time * 1e6:.2f} us at {start * 1e9:+.1f} ns" + ("" if settled else ", stop rule not met"),
+                f"{time * 1e6:.3f} us at {start * 1e9:+.1f} ns" + ("" if settled else ", stop rule not met"),
                 f"<= {spec.limits['lock_time']:g}", time <= spec.limits["lock_time"] * 1e-6)
         add("static phase error", name, f"{abs(r.static_s) * 1e12:.1f} ps",
             f"<= {spec.limits['static_phase_error']:g}", abs(r.static_s) <= spec.limits["static_phase_error"] * 1e-12)

@@ -14,7 +14,7 @@ TUNING_COLUMNS = ("corner", "process", "temp_c", "res", "cap", "vctrl_v", "f_mhz
 PASSIVE_COLUMNS = ("corner", "process", "temp_c", "res", "cap",
                    "res_high_po_0p35_ohm_per_sq", "mim_m3_1_ff_per_um2")
 MOS_COLUMNS = ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s")
-NOISE_COLUMNS = ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gamma")
+NOISE_COLUMNS = ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gamma_1ghz")
 
 TEXT_COLUMNS = ("corner", "process", "res", "cap", "note")
 
@@ -183,7 +183,11 @@ def read_sweeps(path, length_um, vds_v, columns=MOS_COLUMNS):
 
 
 def read_gamma(path, length_um):
-    """Channel-noise factor against gm/Id by (process, temperature)."""
+    """Channel-noise factor at 1 GHz against gm/Id by (process, temperature).
+
+    The kit's flicker noise still dominates at 10 MHz in short devices, so the
+    white channel noise is read well above its corner.
+    """
     rows = read_rows(path, NOISE_COLUMNS)
     lengths = sorted({row["l_um"] for row in rows})
     length = min(lengths, key=lambda value: (abs(value - length_um), value))
@@ -193,7 +197,13 @@ def read_gamma(path, length_um):
             grouped.setdefault((row["process"], row["temp_c"]), []).append(row)
     gammas = {}
     for key, points in grouped.items():
-        points.sort(key=lambda row: row["gm_s"] / row["id_a"])
-        gammas[key] = (tuple(row["gm_s"] / row["id_a"] for row in points),
-                       tuple(row["gamma"] for row in points))
+        # Deep in subthreshold gm/Id falls again and the noise meets a floor,
+        # so only the branch above the peak of gm/Id is used.
+        points.sort(key=lambda row: row["vgs_v"])
+        ratios = [row["gm_s"] / row["id_a"] for row in points]
+        peak = ratios.index(max(ratios))
+        branch = sorted(zip(ratios[peak:], (row["gamma_1ghz"] for row in points[peak:])))
+        if len(branch) < 2:
+            raise InputError(f"{path}: fewer than two points above the peak of gm/Id at {key[0]} {key[1]:g} C")
+        gammas[key] = (tuple(ratio for ratio, _ in branch), tuple(gamma for _, gamma in branch))
     return gammas, length

@@ -87,7 +87,7 @@ def write_mos(path):
 
 
 def write_noise(path, gamma=0.9):
-    lines = [MARK, "process,temp_c,w_um,l_um,vds_v,vgs_v,id_a,gm_s,sid_1khz_a2_per_hz,sid_10mhz_a2_per_hz,gamma"]
+    lines = [MARK, "process,temp_c,w_um,l_um,vds_v,vgs_v,id_a,gm_s,sid_1khz_a2_per_hz,sid_10mhz_a2_per_hz,gamma,sid_1ghz_a2_per_hz,gamma_1ghz"]
     for process in ("tt", "ss", "ff"):
         for temp in (-40, 27, 125):
             for step in range(15):
@@ -96,7 +96,7 @@ def write_noise(path, gamma=0.9):
                 gm = (drain_current(vgs + 1e-4, process, temp) - drain_current(vgs - 1e-4, process, temp)) / 2e-4
                 white = 4 * 1.380649e-23 * (temp + 273.15) * gamma * gm
                 lines.append(f"{process},{temp},2,1.0,0.9,{vgs:.2f},{current:.6e},{gm:.6e},{white * 100:.6e},"
-                             f"{white:.6e},{gamma}")
+                             f"{white:.6e},{gamma},{white:.6e},{gamma}")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 

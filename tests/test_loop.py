@@ -460,3 +460,16 @@ def test_resistor_rule_just_past_a_tie(tmp_path, scale, expected):
     vco = dict(loop_tables.VCO, ss_cold=(1.0, kvco / 1e6))
     (tmp_path / "tied").mkdir()
     assert design_from(tmp_path / "tied", vco).rule_corner == expected
+
+
+# the committed tables
+
+def test_committed_tables_give_a_loop_at_every_corner():
+    done = run_tool("loop", CONVERTER, "--json")
+    assert done.returncode == 0, done.stderr
+    figures = json.loads(done.stdout)
+    spec = loop_design.read_spec(SPEC)
+    assert set(figures["corners"]) == {corner.name for corner in spec.corners}
+    for corner in figures["corners"].values():
+        assert corner["sampled_margin_deg"] is not None
+        assert corner["resistor_jitter_s"] > 0 and corner["pump_jitter_s"] > 0
