@@ -49,3 +49,8 @@ lock:
 
 clean:
 	rm -rf build spec
+
+# device, passive and VCO tables, after the extraction that the last one reads
+.PHONY: data
+data: extract
+	$(PYTHON) -m mach_skew characterise

@@ -92,9 +92,9 @@ Review of the plan
        VCO has a floor current, so the ring runs at 0.4 V at all corners. The
        frequency figure fails when too few edges follow start-up (case 3),
        which replaces the plan's rule of printing 0.
-     - The vco bench at all five corners in each signoff run in CI.
-       ``mach-skew:tool:characterise`` for the tool test, with ff hot as the
-       worst f(0.4 V) table.
+     - The vco bench at all five corners in each signoff run in CI, and
+       ``tests/test_loop.py::test_ff_hot_with_the_highest_low_end_is_picked``
+       (a tuning table in which ff hot has the highest f(0.4 V)).
    * - DR6
      - A crossover floor of 0.6 MHz left no margin on lock time.
      - In the behavioural loop with the worst starting phase and a −100 mV
@@ -103,9 +103,11 @@ Review of the plan
        limit.
      - high
      - f_c must lie between 0.8 and 1.25 MHz at all corners. The tool's
-       lock prediction sweeps the starting phase of the divider over ±40 ns
-       and adds the static error.
-     - ``mach-skew:tool:loop`` (test against the XSPICE transient) and
+       lock prediction sweeps the starting phase of the divider over ±80 ns
+       (the revised plan widened it from ±40 ns) and adds the static error
+       of the pump mismatch in either sense.
+     - ``tests/test_loop_xspice.py::test_lock_time_against_the_event_model``
+       (the XSPICE transient against the tool's lock model) and
        ``mach-skew:bench:lock`` (run at the corner with the lowest
        crossover)
    * - DR7
@@ -143,7 +145,8 @@ Review of the plan
      - The tool turns the 6.3 ps absolute allocation into a ceiling on
        period jitter through the loop and prints both. The jitter bench
        prints the absolute jitter of ph0 as well.
-     - ``mach-skew:tool:loop`` (test against the noisy XSPICE loop) and
+     - ``tests/test_loop_xspice.py::test_jitter_of_the_noisy_loop`` (the
+       noisy XSPICE loop against the tool's absolute and period jitter) and
        ``mach-skew:bench:jitter``
    * - DR10
      - The printed phase margin left out the sampling of the PFD.
@@ -153,8 +156,10 @@ Review of the plan
      - medium
      - The tool prints the continuous and the sampled margin. The sampled
        margin must be at least 45° at all corners.
-     - ``mach-skew:tool:loop`` (XSPICE .ac against the continuous figure,
-       XSPICE transient against the sampled one)
+     - ``tests/test_loop_xspice.py``: ``test_open_loop_ac_against_crossover_and_margin``
+       (XSPICE .ac against the continuous figure) and
+       ``test_sampled_margin_from_reference_modulation`` (the transient loop
+       with a phase-modulated reference against the sampled one)
 
 Second review
 -------------
@@ -173,10 +178,12 @@ These cases were found by reading the plan.
      - The jitter budget and the jitter bench counted only VCO noise. The
        thermal noise of the 27 kΩ filter resistor also moves vctrl and adds
        jitter.
-     - Not built yet. The absolute-jitter budget and the jitter bench are to
-       count filter-resistor, pump and bias noise, and the I_cp rule keeps R
-       low enough.
-     - ``mach-skew:tool:loop`` and ``mach-skew:bench:jitter``
+     - The tool gives the resistor a 3 ps share at each corner's
+       temperature and sets I_cp from it, and counts the pump's noise. The
+       jitter bench is not built yet.
+     - ``tests/test_loop_xspice.py::test_resistor_jitter_from_a_noise_run``
+       (a .noise run with a real resistor at 125 °C) and
+       ``mach-skew:bench:jitter``
    * - 2
      - Nothing checked that the divider toggles at the top VCO frequency. A
        divider that drops pulses pushes the VCO faster and the loop does not
@@ -218,6 +225,79 @@ These cases were found by reading the plan.
      - Not built yet. The bench is to time the worst starting phase for each
        preset direction.
      - ``mach-skew:bench:lock``
+
+Review of the revised plan
+--------------------------
+
+After the second review the loop, the skew figure and the budgets were
+revised, and the revised parts were read once more against the
+specification, with hand calculations, a behavioural loop model and noise
+integrals. Five findings came from that reading and a sixth (R6) from the
+budgets against the first VCO's measured supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Status
+     - Covered by
+   * - R1
+     - The lock bench's stop rule passed a loop that never locks (a run cut
+       at 4 µs printed 4.0, which meets the maximum) and never stopped a
+       loop settled at 55 to 60 ps of static error.
+     - The tool's lock model uses the bench's rule: stop after 8 successive
+       errors under 100 ps and within 10 ps of each other, and give the run
+       length, 4.64 µs, when the error never enters the band. It also found
+       that the rule can fail to fire inside the run on a loop whose slow
+       tail is already in the band, and prints that as "stop rule not met".
+       The bench itself is not built yet.
+     - ``tests/test_loop.py::test_loop_without_its_zero_never_locks`` and
+       the lock columns of ``mach-skew loop``. ``mach-skew:bench:lock``
+       for the bench.
+   * - R2
+     - The skew figures left out the periodic error at f_ref. A −40 dBc
+       spur is 11.3 ps rms of periodic timing error on a 200 MHz carrier.
+     - The tool splits the 7.0 ps into 3 ps of skew, 1 ps of periodic error
+       (−61.0 dBc) and 6.2 ps of random jitter, and predicts the spur, the
+       periodic error and the grid skew of the pump's locked pulses.
+     - ``tests/test_loop.py::test_spur_and_periodic_share`` and
+       ``test_ripple_spur_against_a_hand_calculation``.
+       ``mach-skew:bench:locked`` for periodic_error_ps and grid_skew_ps.
+   * - R3
+     - The noise of the VCO's control path was missing. A mirror pair at
+       150 µA and gm/Id of 5 is worth 28 kΩ at vctrl, 6.7 ps at 125 °C.
+     - The tool gives the control path a 3 ps share and prints its ceiling
+       as a resistance at vctrl at each corner. The drawn control path is
+       checked against it by a .noise run in the sizing step.
+     - ``tests/test_loop.py::test_control_path_ceiling_keeps_its_share``.
+       ``mach-skew:tool:size`` for the drawn path,
+       ``mach-skew:bench:jitter`` for its source in the jitter bench.
+   * - R4
+     - Centred on the lowest K_vco, the filter put f_c outside the
+       0.8 to 1.25 MHz window at 250 MHz/V.
+     - The tool sizes I_cp at the corner of largest K_vco T / I_cp and
+       centres the filter on the geometric mean of the extreme loop gains
+       I_cp K_vco R, with I_cp's spread from the bias diode and R's from
+       the sheet resistance.
+     - ``tests/test_loop.py::test_filter_is_centred_on_the_extreme_loop_gains``
+       and ``test_resistor_rule_picks_the_largest_kvco_t_over_icp``
+   * - R5
+     - The locked bench needs about 4 µs, and the skew runs' step ceiling
+       was not counted.
+     - Not built yet.
+     - ``mach-skew:bench:locked`` and ``mach-skew:bench:skew``
+   * - R6
+     - The ring's jitter share sets its power, and the first VCO draws under
+       0.28 mW, which gives 5 to 9 ps.
+     - The tool turns the 4 ps share into a ceiling on ph0 period jitter at
+       the lowest f_c and into the ring power that it needs. It prints the
+       ring jitter at the VCO's own power at each corner, which misses for
+       the first VCO.
+     - ``tests/test_loop.py::test_ring_power_of_the_architecture`` and the
+       ring columns of ``mach-skew loop``. ``mach-skew:tool:size`` for the
+       excess factor from .noise runs of the drawn stage.
 
 Start-up of the VCO
 -------------------

@@ -8,6 +8,7 @@ import sys
 
 from . import budget as budget_module
 from . import loop_design, tables
+from . import characterise
 from .converter import InputError, load, load_choices
 
 
@@ -125,6 +126,7 @@ def parser():
     loop.add_argument("--spec", default="signoff/pll.limits.toml", help="corners and limits")
     loop.add_argument("--json", action="store_true", help="print JSON instead of the tables")
     loop.set_defaults(run=run_loop)
+    characterise.register(commands)
     return top
 
 

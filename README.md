@@ -4,10 +4,12 @@ mach-skew sizes the sampling-clock PLL of a four-slice time-interleaved ADC on S
 
 The first cell through the whole flow is the current-starved ring VCO (doc/vco.rst). The other cells of the PLL are listed in signoff/pending until they are built.
 
-The tool's first step is built. It turns the converter of design/converter.toml into its back-off, skew, gain and offset budgets and splits the skew budget between static skew, the periodic error at f_ref and random jitter (doc/budget.rst):
+The tool's first two steps are built. `mach-skew budget` turns the converter of design/converter.toml into its back-off, skew, gain and offset budgets and splits the skew budget between static skew, the periodic error at f_ref and random jitter (doc/budget.rst). `mach-skew characterise` sweeps the kit's devices and the VCO in ngspice into the tables of data/ (doc/characterise.rst), and `mach-skew loop` turns the budget and those tables into the pump current and loop filter, with crossover, margins, noise shares, lock time, static error and spur at every corner of the specification (doc/loop.rst):
 
     mach-skew budget design/converter.toml          # a table
     mach-skew budget design/converter.toml --json   # the same figures as JSON
+    make data                                       # mach-skew characterise, after make extract
+    mach-skew loop design/converter.toml            # reads data/ and signoff/pll.limits.toml
 
 ## Set-up
 
