@@ -473,3 +473,17 @@ def test_committed_tables_give_a_loop_at_every_corner():
     for corner in figures["corners"].values():
         assert corner["sampled_margin_deg"] is not None
         assert corner["resistor_jitter_s"] > 0 and corner["pump_jitter_s"] > 0
+
+
+def test_a_vco_of_180_to_250_mhz_per_v_closes_the_loop(tmp_path):
+    """The what-if VCO of doc/loop.rst: window, margins, area and the resistor share all met."""
+    paths = {"tuning": ROOT / "tests" / "cases" / "loop" / "target_vco_tuning.csv",
+             "passives": ROOT / "data" / "passives.csv", "nfet": ROOT / "data" / "mos_nfet_01v8.csv",
+             "noise_nfet": ROOT / "data" / "mos_noise_nfet_01v8.csv",
+             "noise_pfet": ROOT / "data" / "mos_noise_pfet_01v8.csv"}
+    done = run_tool("loop", CONVERTER, *table_arguments(paths), "--json")
+    assert done.returncode == 0, done.stderr
+    verdicts = json.loads(done.stdout)["verdicts"]
+    for item in ("f_c, continuous", "sampled phase margin", "C1 + C2 in the MIM area", "filter resistor jitter",
+                 "lock time, preset above", "lock time, preset below"):
+        assert all(v["met"] for v in verdicts if v["item"] == item), item
