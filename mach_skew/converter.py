@@ -34,20 +34,24 @@ RATE_TOLERANCE = 1e-9
 MOST_NOISE_BITS = 32
 
 
-def read_toml(path):
+def read_text(path, kind):
+    """A UTF-8 file's text; every way of failing is one line naming the file."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise InputError(f"{path}: no such file") from None
     except IsADirectoryError:
-        raise InputError(f"{path}: is a folder, not a converter file") from None
+        raise InputError(f"{path}: is a folder, not a {kind}") from None
     except OSError as error:
         raise InputError(f"{path}: cannot read ({error.strerror})") from None
     except UnicodeDecodeError:
         raise InputError(f"{path}: not UTF-8 text") from None
+
+
+def read_toml(path, kind="converter file"):
     try:
-        return tomllib.loads(text)
+        return tomllib.loads(read_text(path, kind))
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: not valid TOML ({error})") from None
 

@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 
 from . import loop as phase
 from .converter import InputError, read_toml
+from .spice import read_corners
 from .tables import interpolate
 
 # lock-time rows of the specification that the tool predicts
@@ -42,17 +43,13 @@ class Spec:
 def read_spec(path):
     """Corners and the limits of the rows that the loop predicts, from the locked limits file."""
     where = str(path)
-    data = read_toml(path)
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise InputError(f"{where}: a [[corner]] lacks a name, process or temp") from None
-    if not corners:
-        raise InputError(f"{where}: no [[corner]] entries")
+    data = read_toml(path, "limits file")
+    corners = [Corner(corner.name, corner.process, float(corner.temp_c)) for corner in read_corners(path)]
+    entries = data.get("spec")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise InputError(f"{where}: no [[spec]] rows")
     limits = {}
-    for entry in data.get("spec", []):
+    for entry in entries:
         name = entry.get("name")
         if name in SPEC_ROWS:
             bound = SPEC_ROWS[name]

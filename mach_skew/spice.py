@@ -6,7 +6,6 @@ import os
 import queue
 import shutil
 import threading
-import tomllib
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,7 +16,7 @@ from spicelib import RawRead
 from spicelib.sim.sim_runner import SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from .converter import InputError
+from .converter import InputError, read_toml
 
 # spicelib logs failed runs on its own; a failure here is one line of ours
 logging.getLogger("spicelib").addHandler(logging.NullHandler())
@@ -79,21 +78,7 @@ class Corner:
 
 def read_corners(path):
     """The [[corner]] tables of a limits file."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except IsADirectoryError:
-        raise InputError(f"{path}: is a folder, not a limits file") from None
-    except OSError as error:
-        raise InputError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise InputError(f"{path}: not UTF-8 text") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not valid TOML ({error})") from None
+    table = read_toml(path, "limits file")
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:
         raise InputError(f"{path}: no [[corner]] tables")

@@ -361,7 +361,7 @@ def test_garbled_tuning_table_is_refused(tmp_path, text, message):
 
 
 def test_missing_table_is_refused(tmp_path):
-    with pytest.raises(InputError, match="no such table"):
+    with pytest.raises(InputError, match="no such file"):
         tables.read_tuning(tmp_path / "absent.csv")
 
 
