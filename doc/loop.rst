@@ -175,7 +175,11 @@ The ring's phase noise for its power is at best 7.33 kT/P (f0/Δf)²
 (Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring
 oscillators"). The tool assumes the ring comes within ring_excess_db of that
 bound. The drawn stage's own excess is to come from a .noise run of the stage
-in the sizing step (``mach-skew:tool:ring_excess``). A white-FM VCO has a
+in the sizing step (``mach-skew:tool:ring_excess``). The 3 dB may be
+optimistic. The bound takes the long-channel γ of 2/3, while the kit's
+channel noise reads about 2.1 at 1 GHz even for a 4 µm nfet
+(``doc/characterise.rst``). That alone is 4.9 dB, before the starving
+devices add their own noise, and the ring's power grows in proportion. A white-FM VCO has a
 period jitter of √(a/f0³), and ph0's period is four VCO periods, so its period
 jitter is twice that. The period-jitter ceiling is taken at the corner of
 lowest f_c, where the loop corrects least.
