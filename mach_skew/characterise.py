@@ -67,6 +67,7 @@ SETTLE_TOLERANCE = 0.01
 FIRST_RUN_NS = 120
 LONGEST_RUN_NS = 1000
 RUN_STEP_NS = 50
+FEWEST_RUNNING_POINTS = 3
 
 
 def temp_label(temp_c):
@@ -597,6 +598,8 @@ def vco_measure(worker, kit, netlist, kind, corner, control):
 
 def vco_netlist(path):
     """A netlist that holds the vco subckt with the bench's ports."""
+    if path.is_dir():
+        raise SpiceError(f"{path}: is a folder, not a netlist")
     try:
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
@@ -617,10 +620,16 @@ def vco_table(pool, kit, corners, kind, netlist):
     points = iter(pool.run(jobs))
     rows = []
     for corner in corners:
+        running = 0
         for control in CONTROL_V:
             f_mhz, supply_ua, note = next(points)
+            running += note == "ok"
             rows.append((corner.name, corner.process, corner.temp_c, corner.res, corner.cap,
                          control, f_mhz, supply_ua, note))
+        # a ring that never runs is a broken netlist, not a tuning curve
+        if running < FEWEST_RUNNING_POINTS:
+            raise SpiceError(f"{netlist}: the VCO runs at {running} of {len(CONTROL_V)} control voltages "
+                             f"at {corner.name}, {FEWEST_RUNNING_POINTS} needed")
     return (f"vco_tuning_{kind}.csv",
             f"vco tuning at the corners of {LIMITS} from {netlist}, {LOAD_F * 1e15:g} fF load, "
             f"rising edges at VDD/2 after {START_S * 1e9:g} ns, 10 ps step ceiling",
@@ -674,7 +683,7 @@ def run(arguments):
     netlists = {}
     if "vco" in kinds:
         for kind, netlist in NETLISTS.items():
-            if netlist.is_file():
+            if netlist.exists():
                 netlists[kind] = vco_netlist(netlist)
             elif kind == "schematic":
                 raise SpiceError(f"{netlist}: no such file (make netlist)")
@@ -687,7 +696,10 @@ def run(arguments):
     except OSError as error:
         raise SpiceError(f"{out}: cannot make the folder ({error.strerror or error})") from None
 
-    pool = Pool(Path(arguments.work), arguments.jobs, progress=say)
+    work = Path(arguments.work)
+    if work.exists() and not work.is_dir():
+        raise SpiceError(f"{work}: not a folder")
+    pool = Pool(work, arguments.jobs, progress=say)
     lines = [f"mach-skew characterise: {', '.join(kinds)} with {arguments.jobs} jobs"]
     for kind in kinds:
         cpu, wall = children_cpu_s(), time.monotonic()

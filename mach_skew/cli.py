@@ -137,6 +137,9 @@ def main(argv=None):
     except InputError as error:
         print(f"mach-skew: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("mach-skew: interrupted; the table under way was not written", file=sys.stderr)
+        return 130
     try:
         sys.stdout.write(output + "\n")
         sys.stdout.flush()

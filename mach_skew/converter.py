@@ -178,6 +178,10 @@ LOOP_KEYS = ("vdd", "crossover_divisor", "phase_margin_deg", "crossover_window_m
              "kvco_max_mhz_per_v", "control_low_v", "control_high_v", "reset_pulse_ps", "updn_mismatch_pct",
              "mim_area_um2", "bias_diode_l_um", "bias_gm_over_id", "lock_preset_mv", "lock_start_span_ns",
              "lock_start_steps", "lock_band_ps")
+# f_c at most f_ref / 10, and a bounded lock sweep
+LEAST_CROSSOVER_DIVISOR = 10
+MOST_LOCK_STEPS = 1000
+
 NOISE_KEYS = ("resistor_ps", "control_path_ps", "ring_ps", "pump_ps", "ring_excess_db",
               "pump_gm_over_id", "pump_mirror_l_um")
 
@@ -226,15 +230,19 @@ def load_choices(path):
     if not 0 <= mismatch < 100:
         raise InputError(f"{loop_where}: 'updn_mismatch_pct' must be from 0 to under 100, not {mismatch:g}")
     steps = whole_number(loop, "lock_start_steps", loop_where)
-    if steps < 2:
-        raise InputError(f"{loop_where}: 'lock_start_steps' must be at least 2, not {steps}")
+    if not 2 <= steps <= MOST_LOCK_STEPS:
+        raise InputError(f"{loop_where}: 'lock_start_steps' must be from 2 to {MOST_LOCK_STEPS}, not {steps}")
+    divisor = positive(loop, "crossover_divisor", loop_where)
+    if divisor < LEAST_CROSSOVER_DIVISOR:
+        raise InputError(f"{loop_where}: 'crossover_divisor' must be at least {LEAST_CROSSOVER_DIVISOR:g}, "
+                         f"or the continuous loop model fails, not {divisor:g}")
     excess = number(noise, "ring_excess_db", noise_where)
     if excess < 0:
         raise InputError(f"{noise_where}: 'ring_excess_db' must not be negative, not {excess:g}")
 
     return LoopChoices(
         vdd=vdd,
-        crossover_divisor=positive(loop, "crossover_divisor", loop_where),
+        crossover_divisor=divisor,
         phase_margin_deg=margin,
         crossover_window_hz=(window[0] * 1e6, window[1] * 1e6),
         sampled_margin_min_deg=positive(loop, "sampled_margin_min_deg", loop_where),

@@ -2,10 +2,14 @@
 
 import cmath
 import math
+import warnings
 from dataclasses import dataclass
 
-from scipy.integrate import quad
+import numpy as np
+from scipy.integrate import IntegrationWarning, quad
 from scipy.optimize import brentq
+
+from .converter import InputError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -17,8 +21,11 @@ RING_BOUND_FACTOR = 7.33
 NOISE_DECADES = 5
 NOISE_SUBDIVISIONS = 400
 
+# the locked pump pulses' Fourier series, to 100 GHz at 12.5 MHz
+RIPPLE_HARMONICS = 8192
 
-class LoopError(Exception):
+
+class LoopError(InputError):
     pass
 
 
@@ -147,8 +154,15 @@ def _integral(loop, density):
     centre = crossover(loop)
     low = math.log(centre) - NOISE_DECADES * math.log(10)
     high = math.log(centre) + NOISE_DECADES * math.log(10)
-    value, _ = quad(lambda log_f: density(math.exp(log_f)) * math.exp(log_f), low, high,
-                    limit=NOISE_SUBDIVISIONS, epsrel=1e-7)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", IntegrationWarning)
+        try:
+            value, _ = quad(lambda log_f: density(math.exp(log_f)) * math.exp(log_f), low, high,
+                            limit=NOISE_SUBDIVISIONS, epsrel=1e-7)
+        except IntegrationWarning as warning:
+            raise LoopError(f"a noise integral did not converge ({str(warning).splitlines()[0]})") from None
+    if not math.isfinite(value) or value < 0:
+        raise LoopError(f"a noise integral came out as {value}")
     return value
 
 
@@ -259,42 +273,37 @@ class Ripple:
     grid_skew_s: float
 
 
-def ripple(loop, reset_s, up, down, f_vco, slices, harmonics=None):
+def ripple(loop, reset_s, up, down, f_vco, slices, harmonics=RIPPLE_HARMONICS):
     """Reference spur and timing pattern of the VCO edges from the locked pump pulses.
 
-    The pulses' Fourier series drives the filter through the closed loop. The
-    VCO edges of one reference period then deviate from a uniform grid: the
-    part that repeats on each phase is static skew (grid_skew_s) and the rest
-    is the periodic error that the converter sees at f_ref.
+    The pulses' Fourier series drives the filter and the VCO. The PFD sees a
+    pattern that repeats every reference period as a constant error, so the
+    loop does not act on it. The VCO edges of one reference period then
+    deviate from a uniform grid: the part that repeats on each phase is static
+    skew (grid_skew_s) and the rest is the periodic error that the converter
+    sees at f_ref. The edges fall on the pulses' corners, where the series
+    converges slowly, hence the many harmonics.
     """
-    harmonics = harmonics or loop.divide * 4
-    period = loop.period
+    if loop.divide % slices:
+        raise LoopError(f"a divide ratio of {loop.divide} does not hold {slices} phases a whole number of times")
     omega = 2 * math.pi * loop.f_ref
-    deviations = [0.0] * loop.divide
-    first = 0j
-    for k in range(1, harmonics + 1):
-        coefficient = 0j
-        for start, width, current in pump_pulses(reset_s, up, down):
-            coefficient += current * cmath.exp(-1j * k * omega * start) * (1 - cmath.exp(-1j * k * omega * width)) / (1j * k * omega)
-        coefficient /= period
-        frequency = k * loop.f_ref
-        control = coefficient * loop.impedance(frequency) / (1 + loop.open_loop(frequency))
-        cycles = loop.kvco * control / (1j * k * omega)
-        if k == 1:
-            first = cycles
-        for edge in range(loop.divide):
-            # two-sided series: a positive harmonic and its conjugate
-            deviations[edge] -= 2 * (cycles * cmath.exp(1j * k * omega * edge / f_vco)).real / f_vco
-    spur = 20 * math.log10(2 * math.pi * abs(first)) if abs(first) > 0 else -math.inf
-    stride = loop.divide // slices
-    means = []
-    for phase in range(stride):
-        own = deviations[phase::stride]
-        means.append(sum(own) / len(own))
-    periodic = math.sqrt(sum((value - means[edge % stride]) ** 2
-                             for edge, value in enumerate(deviations)) / loop.divide)
-    centre = sum(means) / len(means)
-    grid = math.sqrt(sum((value - centre) ** 2 for value in means) / len(means))
+    k = np.arange(1, harmonics + 1)
+    coefficient = np.zeros(harmonics, dtype=complex)
+    for start, width, current in pump_pulses(reset_s, up, down):
+        coefficient += current * np.exp(-1j * k * omega * start) * (1 - np.exp(-1j * k * omega * width)) / (1j * k * omega)
+    coefficient /= loop.period
+    s = 1j * k * omega
+    flt = loop.filter
+    impedance = (1 + s * flt.tau_zero) / (s * flt.total * (1 + s * flt.tau_pole))
+    cycles = loop.kvco * coefficient * impedance / s
+    edges = np.arange(loop.divide)
+    # two-sided series: each positive harmonic and its conjugate
+    deviations = -2 * np.real(np.exp(1j * np.outer(edges, k) * omega / f_vco) @ cycles) / f_vco
+    first = abs(cycles[0])
+    spur = 20 * math.log10(2 * math.pi * first) if first > 0 else -math.inf
+    means = np.array([deviations[phase::slices].mean() for phase in range(slices)])
+    periodic = math.sqrt(np.mean((deviations - means[edges % slices]) ** 2))
+    grid = math.sqrt(np.mean((means - means.mean()) ** 2))
     return Ripple(spur, periodic, grid)
 
 

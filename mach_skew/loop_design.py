@@ -28,6 +28,7 @@ class Corner:
     name: str
     process: str
     temp_c: float
+    vdd: float = 1.8
 
     @property
     def temp_k(self):
@@ -44,13 +45,16 @@ def read_spec(path):
     """Corners and the limits of the rows that the loop predicts, from the locked limits file."""
     where = str(path)
     data = read_toml(path, "limits file")
-    corners = [Corner(corner.name, corner.process, float(corner.temp_c)) for corner in read_corners(path)]
+    corners = [Corner(corner.name, corner.process, float(corner.temp_c), float(corner.vdd))
+               for corner in read_corners(path)]
     entries = data.get("spec")
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise InputError(f"{where}: no [[spec]] rows")
     limits = {}
     for entry in entries:
         name = entry.get("name")
+        if name in limits:
+            raise InputError(f"{where}: row {name} is listed twice")
         if name in SPEC_ROWS:
             bound = SPEC_ROWS[name]
             value = entry.get(bound)
@@ -240,6 +244,8 @@ class Design:
 
 def pick(results, key, greatest=True):
     """The corner with the greatest (or least) key; the first of equal ones."""
+    if not all(math.isfinite(key(result)) for result in results):
+        raise InputError("a corner's figure is not a finite number")
     best = results[0]
     for result in results[1:]:
         value, held = key(result), key(best)
@@ -248,7 +254,24 @@ def pick(results, key, greatest=True):
     return best
 
 
+def check_choices(converter, choices, spec):
+    """Choices that are each valid alone but not together with the converter and the corners."""
+    period = 1 / converter.f_ref
+    if converter.divide % converter.slices:
+        raise InputError(f"a divide ratio of {converter.divide} does not hold {converter.slices} phases "
+                         "a whole number of times")
+    if choices.lock_start_span_s > period * (1 + 1e-9):
+        raise InputError(f"the lock sweep's {choices.lock_start_span_s * 1e9:g} ns is longer than the "
+                         f"{period * 1e9:g} ns reference period")
+    if choices.reset_pulse_s >= period / 4:
+        raise InputError(f"a reset pulse of {choices.reset_pulse_s * 1e12:g} ps takes a quarter of the reference period or more")
+    for corner in spec.corners:
+        if abs(corner.vdd - choices.vdd) > 1e-9 * choices.vdd:
+            raise InputError(f"[loop] vdd is {choices.vdd:g} V, corner {corner.name} has {corner.vdd:g} V")
+
+
 def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps, gammas_n, gammas_p):
+    check_choices(converter, choices, spec)
     f_vco = converter.f_ref * converter.divide
     typical = passives.get("tt")
     if typical is None:
@@ -271,6 +294,11 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             c_factor=passives[corner.name].mim_f_per_um2 / typical.mim_f_per_um2,
             bias=0.0,
         ))
+    for result in results:
+        low, high = result.vco.v_lock - choices.lock_preset_v, result.vco.v_lock + choices.lock_preset_v
+        if low < 0 or high > choices.vdd:
+            raise InputError(f"the lock preset of {choices.lock_preset_v * 1e3:g} mV leaves the rails at "
+                             f"{result.corner.name} (lock at {result.vco.v_lock:.3f} V)")
     spread = bias_spread(spec.corners, nfet_sweeps, {r.corner.name: r.r_factor for r in results},
                          choices.vdd, choices.bias_gm_over_id)
     for result in results:
@@ -325,9 +353,11 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
     area = flt.total / typical.mim_f_per_um2
     verdicts.insert(1, Verdict("C1 + C2 in the MIM area", "-", f"{area:.0f} um2 ({flt.total * 1e12:.1f} pF)",
                                f"<= {choices.mim_area_um2:g} um2", area <= choices.mim_area_um2))
-    ring_result = pick(results, lambda r: r.crossover, greatest=False)
-    hottest = max(r.corner.temp_k for r in results)
-    ring_power_w = phase.ring_power(ring_result.ring_white_fm_max, hottest, f_vco, choices.ring_excess_db)
+    ring_result = pick(results, lambda r: r.ring_white_fm_max, greatest=False)
+    power_result = pick(results, lambda r: phase.ring_power(r.ring_white_fm_max, r.corner.temp_k, f_vco,
+                                                           choices.ring_excess_db))
+    ring_power_w = phase.ring_power(power_result.ring_white_fm_max, power_result.corner.temp_k, f_vco,
+                                    choices.ring_excess_db)
     spur_target = phase.spur_from_periodic(converter.periodic_s, f_vco)
     design = Design(
         choices=choices,
@@ -346,7 +376,9 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             "lowest f_high": pick(results, lambda r: r.vco.f_high, greatest=False).corner.name,
             "largest K_vco": pick(results, lambda r: r.vco.kvco).corner.name,
             "largest K_vco T / I_cp": rule.corner.name,
-            "lowest f_c": ring_result.corner.name,
+            "lowest f_c": pick(results, lambda r: r.crossover, greatest=False).corner.name,
+            "tightest ring ceiling": ring_result.corner.name,
+            "most ring power": power_result.corner.name,
             "largest loop gain": pick(results, lambda r: r.bias * r.vco.kvco * r.r_factor).corner.name,
             "smallest loop gain": pick(results, lambda r: r.bias * r.vco.kvco * r.r_factor, greatest=False).corner.name,
         },
@@ -489,8 +521,9 @@ def report_lines(design, sources):
                       f"{r.lock['above'][0] * 1e6:.2f}", f"{r.lock['below'][0] * 1e6:.2f}",
                       f"{r.static_s * 1e12:+.1f}", f"{r.ripple.spur_dbc:.1f}") for r in design.results])
     lines.append(f"  ring: ph0 period jitter at most {design.ring_period_ceiling_s * 1e12:.2f} ps "
-                 f"(at {design.ring_corner}, the lowest f_c), which needs "
-                 f"{design.ring_power_w * 1e3:.2f} mW in the ring at {choices.ring_excess_db:g} dB over the bound")
+                 f"(the tightest corner, {design.ring_corner}); the ring needs "
+                 f"{design.ring_power_w * 1e3:.2f} mW at {design.picks['most ring power']} "
+                 f"at {choices.ring_excess_db:g} dB over the bound")
     lines.append(f"  control path: at most {min(r.control_ceiling_ohm for r in design.results) / 1e3:.2f} kOhm "
                  "of thermal noise referred to vctrl, at the corner where it is least")
     lines.append("")
@@ -540,7 +573,7 @@ def as_dict(design):
                 "ring_jitter_s": r.ring_s,
                 "pump_jitter_s": r.pump_s,
                 "static_phase_error_s": r.static_s,
-                "spur_dbc": r.ripple.spur_dbc,
+                "spur_dbc": r.ripple.spur_dbc if math.isfinite(r.ripple.spur_dbc) else None,
                 "periodic_error_s": r.ripple.periodic_s,
                 "grid_skew_s": r.ripple.grid_skew_s,
                 "lock": {direction: {"time_s": time, "start_s": start, "stop_rule_met": settled}

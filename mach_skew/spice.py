@@ -236,7 +236,14 @@ class Pool:
 
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
             futures = [executor.submit(one, label, job) for label, job in jobs]
-            errors = [future.exception() for future in futures]
+            try:
+                errors = [future.exception() for future in futures]
+            except KeyboardInterrupt:
+                # let the runs under way end, and start no more
+                failed.set()
+                for future in futures:
+                    future.cancel()
+                raise
         for error in errors:
             if error is not None:
                 raise error

@@ -32,7 +32,7 @@ MOBILITY = {"tt": 1.0, "ss": 0.85, "ff": 1.15}
 
 
 def tuning_rows(vco=VCO, grid=None, curvature=-20.0):
-    """f = 200 MHz + K (v - v_lock) + curvature (v - v_lock)^2, MHz, never below zero."""
+    """f = 200 MHz + K (v - v_lock) + curvature (v - v_lock)^2, MHz, bent smoothly above zero."""
     grid = grid or [round(0.30 + 0.05 * step, 2) for step in range(31)]
     rows = []
     for name, process, temp in CORNERS:
@@ -41,14 +41,16 @@ def tuning_rows(vco=VCO, grid=None, curvature=-20.0):
         v_lock, kvco = vco[name]
         for control in grid:
             offset = control - v_lock
-            frequency = max(200.0 + kvco * offset + curvature * offset**2, 0.0)
+            linear = 200.0 + kvco * offset + curvature * offset**2
+            frequency = linear if linear > 100 else 10.0 * math.log1p(math.exp(linear / 10.0))
             supply = 40.0 + 60.0 * control
-            rows.append(f"{name},{process},{temp},nom,nom,{control:.2f},{frequency:.6f},{supply:.3f}")
+            note = "ok" if frequency > 0 else "stopped"
+            rows.append(f"{name},{process},{temp},nom,nom,{control:.2f},{frequency:.6f},{supply:.3f},{note}")
     return rows
 
 
 def write_tuning(path, vco=VCO, grid=None, curvature=-20.0, header=None, mark=MARK):
-    lines = [mark, header or "corner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua"]
+    lines = [mark, header or "corner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua,note"]
     Path(path).write_text("\n".join(lines + tuning_rows(vco, grid, curvature)) + "\n")
     return path
 

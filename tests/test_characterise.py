@@ -716,3 +716,45 @@ def test_the_loop_reads_every_table():
         assert (length, drain, len(sweeps)) == (0.5, 0.9, 9)
         gammas, length = tables.read_gamma(DATA / f"mos_noise_{device}_01v8.csv", 1)
         assert (length, len(gammas)) == (1, 9)
+
+
+class ReadyPool:
+    """Hands back made-up VCO points in place of ngspice runs."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def run(self, jobs):
+        return [self.points(label) for label, _ in jobs]
+
+
+def test_a_vco_that_never_runs_writes_no_table():
+    corners = spice.read_corners(ROOT / "signoff" / "pll.limits.toml")
+    pool = ReadyPool(lambda label: (0.0, 0.0, "stopped"))
+    with pytest.raises(InputError, match="runs at 0 of 31 control voltages at tt"):
+        characterise.vco_table(pool, None, corners, "schematic", Path("empty.spice"))
+
+
+@pytest.mark.parametrize("running, fails", [(2, True), (3, False)])
+def test_a_corner_needs_three_running_points(running, fails):
+    corners = spice.read_corners(ROOT / "signoff" / "pll.limits.toml")
+    count = iter(range(10**6))
+
+    def points(label):
+        return (100.0, 50.0, "ok") if next(count) % 31 < running else (0.0, 0.0, "stopped")
+
+    if fails:
+        with pytest.raises(InputError, match=f"runs at {running} of 31"):
+            characterise.vco_table(ReadyPool(points), None, corners, "schematic", Path("vco.spice"))
+    else:
+        characterise.vco_table(ReadyPool(points), None, corners, "schematic", Path("vco.spice"))
+
+
+def test_a_work_folder_that_is_a_file_fails(tmp_path):
+    blocker = tmp_path / "work"
+    blocker.write_text("not a folder")
+    done = subprocess.run([sys.executable, "-m", "mach_skew", "characterise", "--only", "passives",
+                           "--out", str(tmp_path / "out"), "--work", str(blocker)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr.strip() == f"mach-skew: {blocker}: not a folder"

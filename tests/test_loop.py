@@ -157,14 +157,18 @@ def test_spur_and_periodic_share(compare):
 
 
 def test_ripple_spur_against_a_hand_calculation(compare):
-    """The f_ref line of two short pulses is about (2/T) w |integral of t i(t)| for w t << 1."""
+    """The f_ref line of two short pulses is about (2/T) w |integral of t i(t)| for w t << 1.
+
+    The sampled PFD sees a ripple that repeats each reference period as a
+    constant error, so the filter's open impedance sets the control ripple.
+    """
     lp = review_loop(63e-6, 250e6)
     up, down = 63e-6 * 1.03, 63e-6
     pulses = phase.pump_pulses(200e-12, up, down)
     moment = sum(current * ((start + width) ** 2 - start**2) / 2 for start, width, current in pulses)
     omega = 2 * math.pi * lp.f_ref
     line = 2 * omega * abs(moment) / lp.period
-    control = line * abs(lp.impedance(lp.f_ref) / (1 + lp.open_loop(lp.f_ref)))
+    control = line * abs(lp.impedance(lp.f_ref))
     beta = lp.kvco * control / lp.f_ref
     hand = 20 * math.log10(beta / 2)
     ours = phase.ripple(lp, 200e-12, up, down, F_VCO, 4).spur_dbc
@@ -336,21 +340,28 @@ def test_curve_that_never_reaches_the_lock_frequency_is_refused():
 
 # bad tables and files
 
-GOOD_TUNING = "\n".join([loop_tables.MARK, "corner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua",
-                         "tt,tt,27,nom,nom,0.8,180,50", "tt,tt,27,nom,nom,0.9,200,55", "tt,tt,27,nom,nom,1.0,220,60"])
+GOOD_TUNING = "\n".join([loop_tables.MARK, "corner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua,note",
+                         "tt,tt,27,nom,nom,0.8,180,50,ok", "tt,tt,27,nom,nom,0.9,200,55,ok",
+                         "tt,tt,27,nom,nom,1.0,220,60,ok"])
 
 
 @pytest.mark.parametrize("text, message", [
     (GOOD_TUNING.replace(loop_tables.MARK, "# made by hand"), "generator"),
     (GOOD_TUNING.replace("f_mhz", "freq"), "no column 'f_mhz'"),
+    (GOOD_TUNING.replace(",note", ""), "no column 'note'"),
     (GOOD_TUNING.replace("0.9,200", "0.9,two hundred"), "not a number"),
     (GOOD_TUNING.replace("0.9,200", "0.9,nan"), "not finite"),
     (GOOD_TUNING.replace("1.0,220", "0.9,220"), "listed twice"),
     (GOOD_TUNING.rsplit("\n", 1)[0], "3 needed"),
     (GOOD_TUNING.replace("tt,tt,27,nom,nom,1.0", "tt,ss,27,nom,nom,1.0"), "disagree"),
-    (GOOD_TUNING.replace("1.0,220,60", "1.0,220"), "fields"),
-    (GOOD_TUNING.replace("0.8,180", "0.8,-180"), "negative"),
-    (loop_tables.MARK + "\ncorner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua", "no rows"),
+    (GOOD_TUNING.replace("1.0,220,60,ok", "1.0,220,60"), "fields"),
+    (GOOD_TUNING.replace("0.8,180", "0.8,-180"), "no frequency"),
+    (GOOD_TUNING.replace("0.9,200,55,ok", "0.9,200,0,ok"), "no frequency or supply"),
+    (GOOD_TUNING.replace("0.9,200,55,ok", "0.9,0,55,too_few_edges"), "inside the running range"),
+    (GOOD_TUNING.replace("0.8,180,50,ok", "0.8,0,50,stopped"), "2 running points"),
+    (GOOD_TUNING.replace("0.9,200", "0.9,230"), "does not rise"),
+    (GOOD_TUNING.replace("0.9,200", "0.9,180"), "does not rise"),
+    (loop_tables.MARK + "\ncorner,process,temp_c,res,cap,vctrl_v,f_mhz,supply_ua,note", "no rows"),
     ("", "generator"),
 ])
 def test_garbled_tuning_table_is_refused(tmp_path, text, message):
@@ -389,7 +400,9 @@ def test_limits_file_without_a_row_is_refused(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("crossover_window_mhz = [0.8, 1.25]", "crossover_window_mhz = [1.25, 0.8]", "two rising"),
     ("phase_margin_deg = 60", "phase_margin_deg = 90", "under 90"),
-    ("lock_start_steps = 32", "lock_start_steps = 1", "at least 2"),
+    ("lock_start_steps = 32", "lock_start_steps = 1", "from 2 to 1000"),
+    ("lock_start_steps = 32", "lock_start_steps = 1001", "from 2 to 1000"),
+    ("crossover_divisor = 12.5", "crossover_divisor = 9.99", "at least 10"),
     ("updn_mismatch_pct = 3 ", "updn_mismatch_pct = -1 ", "from 0"),
     ("resistor_ps = 3.0", "resistor_ps = 0", "positive"),
     ("pump_ps = 1.0", "pump_ps = 1.0\nextra = 1", "unknown key 'extra'"),
@@ -487,3 +500,120 @@ def test_a_vco_of_180_to_250_mhz_per_v_closes_the_loop(tmp_path):
     for item in ("f_c, continuous", "sampled phase margin", "C1 + C2 in the MIM area", "filter resistor jitter",
                  "lock time, preset above", "lock time, preset below"):
         assert all(v["met"] for v in verdicts if v["item"] == item), item
+
+
+def test_ripple_against_the_filter_in_the_time_domain(compare):
+    """The locked pulses run through the filter in closed form, period after period, with no loop."""
+    lp = review_loop(63e-6, 250e6)
+    up, down = 2 * 63e-6, 63e-6
+    pulses = phase.pump_pulses(200e-12, up, down)
+    events = sorted({0.0, lp.period} | {start for start, _, _ in pulses} | {start + width for start, width, _ in pulses})
+
+    def current(time):
+        return sum(level for start, width, level in pulses if start <= time < start + width)
+
+    def run_to(state, stop):
+        for begin, end in zip(events, events[1:]):
+            if begin >= stop:
+                break
+            state.advance(current(begin), min(end, stop) - begin)
+        return state.cycles
+
+    def copy(state):
+        twin = phase._State(lp, 0.9, F_VCO, 0.9)
+        twin.charge, twin.across, twin.cycles = state.charge, state.across, state.cycles
+        return twin
+
+    state = phase._State(lp, 0.9, F_VCO, 0.9)
+    for _ in range(200):
+        run_to(state, lp.period)
+    start = state.cycles
+    times = [n / F_VCO for n in range(16)]
+    readings = [run_to(copy(state), time) - start for time in times]
+    frequency = (run_to(copy(state), lp.period) - start) / lp.period
+    deviations = [-(reading - frequency * time) / F_VCO for reading, time in zip(readings, times)]
+    means = [sum(deviations[slot::4]) / 4 for slot in range(4)]
+    periodic = math.sqrt(sum((value - means[n % 4]) ** 2 for n, value in enumerate(deviations)) / 16)
+    centre = sum(means) / 4
+    grid = math.sqrt(sum((value - centre) ** 2 for value in means) / 4)
+
+    ours = phase.ripple(lp, 200e-12, up, down, F_VCO, 4)
+    compare("periodic error, doubled UP", f"{periodic * 1e15:.3f} fs (time domain)",
+            f"{ours.periodic_s * 1e15:.3f}", "fs", "within 0.5 %")
+    compare("grid skew, doubled UP", f"{grid * 1e15:.3f} fs (time domain)", f"{ours.grid_skew_s * 1e15:.3f}", "fs",
+            "within 1 %")
+    assert ours.periodic_s == pytest.approx(periodic, rel=0.005)
+    assert ours.grid_skew_s == pytest.approx(grid, rel=0.01)
+
+
+# choices that clash with the converter or the corners, each just past
+
+def converter_with(tmp_path, old, new):
+    text = CONVERTER.read_text()
+    assert old in text
+    path = tmp_path / "converter.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("lock_start_span_ns = 80 ", "lock_start_span_ns = 80.001 ", "longer than the 80 ns reference period"),
+    ("f_ref = 12.5e6", "f_ref = 13e6", "not valid"),
+    ("reset_pulse_ps = 200 ", "reset_pulse_ps = 20000 ", "quarter of the reference period"),
+    ("vdd = 1.8", "vdd = 1.9", "corner tt has 1.8 V"),
+    ("lock_preset_mv = 100 ", "lock_preset_mv = 820 ", "leaves the rails"),
+    ("slices = 4", "slices = 32", "whole number of times"),
+])
+def test_choices_that_clash_are_refused(tmp_path, old, new, message):
+    path = converter_with(tmp_path, old, new)
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", path, *table_arguments(paths))
+    assert done.returncode == 2, done.stdout[-500:]
+    assert len(done.stderr.strip().splitlines()) == 1
+    if message != "not valid":
+        assert message in done.stderr
+
+
+def test_span_of_exactly_one_period_is_taken(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 0, done.stderr
+
+
+def test_noise_table_far_from_the_pump_length_is_refused(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    text = paths["noise_nfet"].read_text().replace(",2,1.0,0.9,", ",2,4.0,0.9,")
+    paths["noise_nfet"].write_text(text)
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 2
+    assert "no length near 1" in done.stderr
+
+
+def test_non_positive_noise_factor_is_refused(tmp_path):
+    path = loop_tables.write_noise(tmp_path / "noise.csv", gamma=0.0)
+    with pytest.raises(InputError, match="not positive"):
+        tables.read_gamma(path, 1.0)
+
+
+def test_pick_refuses_a_figure_that_is_not_a_number():
+    with pytest.raises(InputError, match="not a finite number"):
+        loop_design.pick([math.nan, 1.0, 3.0], lambda value: value)
+
+
+def test_limits_file_with_a_row_twice_is_refused(tmp_path):
+    text = SPEC.read_text()
+    start = text.index('[[spec]]\nname = "lock_time"')
+    block = text[start:text.index("[[spec]]", start + 1)]
+    path = tmp_path / "limits.toml"
+    path.write_text(text + "\n" + block)
+    with pytest.raises(InputError, match="listed twice"):
+        loop_design.read_spec(path)
+
+
+def test_json_has_no_infinity_without_mismatch(tmp_path):
+    path = converter_with(tmp_path, "updn_mismatch_pct = 3 ", "updn_mismatch_pct = 0 ")
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", path, *table_arguments(paths), "--json")
+    assert done.returncode == 0, done.stderr
+    assert "Infinity" not in done.stdout
+    json.loads(done.stdout)
