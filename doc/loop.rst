@@ -238,7 +238,7 @@ The tool's figures are checked against ngspice in
 ``tests/test_loop.py``. Each tolerance would catch a factor of 2.
 
 The figures below were printed by ``pytest tests/test_loop.py
-tests/test_loop_xspice.py`` at commit 8e6a047. "Current loop" is 63 µA at
+tests/test_loop_xspice.py`` at commit 3e4fe72. "Current loop" is 63 µA at
 250 MHz/V synthesised for 1 MHz and 60°, and "at 1.5 K_vco" is the same
 filter with 1.5 times the gain, as a corner would see it.
 
@@ -282,9 +282,13 @@ filter with 1.5 times the gain, as a corner would see it.
      - 4.07 and 4.69 ps
      - 3 %
    * - reference spur of 3 % mismatch
-     - −116.91 dBc (hand calculation from the pulses' first moment)
-     - −116.91 dBc
+     - −117.10 dBc (hand calculation from the pulses' first moment)
+     - −117.10 dBc
      - 0.5 dB
+   * - periodic error and grid skew, doubled UP
+     - 121.599 fs and 31.247 fs (the filter stepped in closed form through 200 periods)
+     - 121.599 fs and 31.247 fs
+     - 0.5 % and 1 %
 
 The closed loop raises ph0's period jitter by 6 to 9 % over the free-running
 formula, because the sampled PFD corrects the phase once a reference period.
@@ -294,7 +298,7 @@ sits exactly at it would read a few percent high in the jitter bench.
 The loop for the first VCO
 --------------------------
 
-``mach-skew loop design/converter.toml`` at commit 6bf08a5 reads the extracted
+``mach-skew loop design/converter.toml`` at commit 3e4fe72 reads the extracted
 VCO's tuning table (``data/vco_tuning_extracted.csv``). The VCO as first drawn
 has 387 to 666 MHz/V at its lock point, and the loop cannot be closed around
 it inside the plan.
@@ -410,34 +414,37 @@ floorplan.
 
 The static phase error is −6.0 ps at every corner (fb leads with 3 % more UP
 current), and the spur of the pump mismatch lies between −113 and −121 dBc.
-The ring's ceiling is 1.49 ps of ph0 period jitter, at ss_cold, and reaching
-it needs 0.72 mW in the ring at 3 dB over the bound.
+The ring's ceiling is 1.49 ps of ph0 period jitter, tightest at ss_cold, and
+meeting the share at every corner needs 0.60 mW in the ring (at ss_hot, at
+its own 125 °C) at 3 dB over the bound.
 
 What is missed, and what the VCO must change:
 
 * K_vco is over 250 MHz/V at every corner. The curve must be redrawn lower
   and more linear.
 * C1 + C2 is about five times the area, because I_cp and the filter grow with
-  K_vco. At 250 MHz/V the same rule gives about 70 pF.
+  K_vco. For the VCO of 180 to 245 MHz/V below, the same rule gives 69 pF.
 * f_c leaves the window at ss_cold (0.747 MHz) and ff_hot (1.339 MHz). The
   loop gain spreads by 1.8 times over the corners, and the window allows
   1.56. The spread of K_vco itself must come down to about 1.4.
 * The ring gives 7.0 to 10.1 ps at its own power of about 0.1 mW, against its
-  4 ps share. It needs about 0.7 mW.
+  4 ps share. It needs about 0.6 mW, more if the drawn stage is further from
+  the bound than 3 dB.
 * At ss_hot the lock takes 4.16 µs in both directions. The zero sits lowest
   there, with R and C both high, and the error creeps through the band on a
   slow tail on which the bench's stop rule does not fire.
 * The control path's ceiling is 0.90 kΩ at ff_hot, which no practical
   V-to-I stage reaches. It grows as the VCO's gain falls, to
-  5.86 kΩ for the VCO of the run below.
+  6.05 kΩ for the VCO of the run below.
 
 The same command with ``--tuning tests/cases/loop/target_vco_tuning.csv``, a
-linear curve of 180 to 250 MHz/V at the same lock voltages, shows where the
-redrawn VCO must land (at commit 6bf08a5). I_cp is 55.9 µA, the filter is
-9.13 kΩ, 65.0 pF and 5.03 pF (70 pF, 35,000 µm²), f_c runs from 0.822 to
-1.218 MHz and the sampled margin from 54.4° to 57.4°. The control-path
-ceiling rises to 5.86 kΩ. The worst lock is 3.92 µs, at ss_hot, so lock
+linear curve of 180 to 245 MHz/V at the same lock voltages, shows where the
+redrawn VCO must land (at commit 3e4fe72). I_cp is 55.9 µA, the filter is
+9.23 kΩ, 64.4 pF and 4.98 pF (69.4 pF, 34,700 µm²), f_c runs from 0.829 to
+1.207 MHz and the sampled margin from 54.4° to 57.3°. The control-path
+ceiling rises to 6.05 kΩ. The worst lock is 3.92 µs, at ss_hot, so lock
 time stays the tightest row even then. Centring the crossover on f_ref / 12
-(1.04 MHz), as the plan first had it, would shorten that lock to about
-3.76 µs but put ff_hot at 1.269 MHz, outside the window. The crossover is
-therefore centred on 1.0 MHz, the window's geometric centre.
+(1.04 MHz), as the plan first had it, shortens that lock to 3.76 µs but puts
+ff_hot at 1.257 MHz, outside the window (the same run with
+crossover_divisor = 12). The crossover is therefore centred on 1.0 MHz, the
+window's geometric centre.
