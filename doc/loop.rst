@@ -223,8 +223,11 @@ then flow alone to return the difference. The static phase error is
 so a stronger UP makes fb lead. With the doubled UP mirror of the
 up_mirror_doubled fault this is −200 ps. The reference spur and the timing
 pattern of the 16 VCO edges of a reference period come from the Fourier
-series of the locked pump pulses through the filter and the closed loop. The
-part of the pattern that repeats on each phase is grid skew, and the rest is
+series of the locked pump pulses through the filter and the VCO. The PFD
+sees a pattern that repeats every reference period as a constant error, so
+the loop does not act on it. The series runs to 8192 harmonics, because the
+VCO edges fall on the pulses' corners, where it converges slowly. The part of
+the pattern that repeats on each phase is grid skew, and the rest is
 the periodic error of the budget. Only the pump mismatch is counted, so the
 predicted spur is a floor. Charge injection and leakage come with the drawn
 pump. The periodic share of 1 ps allows a spur of −61.0 dBc, and the
