@@ -165,7 +165,7 @@ closed loop, at each corner's own temperature:
      - 4 ps
      - phase spectrum 2a/f², times \|1/(1 + G)\|²
      - the jitter at the VCO's own power, the ceiling on ph0 period jitter at
-       the lowest f_c, and the ring power that it needs
+       its tightest corner, and the ring power that it needs
    * - pump, channel noise during the reset pulse
      - 1 ps
      - (2πN / I_cp) G / (1 + G)
@@ -181,8 +181,10 @@ channel noise reads about 2.1 at 1 GHz even for a 4 µm nfet
 (``doc/characterise.rst``). That alone is 4.9 dB, before the starving
 devices add their own noise, and the ring's power grows in proportion. A white-FM VCO has a
 period jitter of √(a/f0³), and ph0's period is four VCO periods, so its period
-jitter is twice that. The period-jitter ceiling is taken at the corner of
-lowest f_c, where the loop corrects least.
+jitter is twice that. The period-jitter ceiling is taken at the corner where
+it is tightest, which is the corner of lowest f_c, where the loop corrects
+least (ss_cold in the run below). The ring power is the most that any corner
+needs at its own temperature.
 
 The pump's currents reach vctrl only during the reset pulse, because the
 always-on currents are steered to the idle node. Their white channel noise
