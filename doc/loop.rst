@@ -179,9 +179,10 @@ in the sizing step (``mach-skew:tool:ring_excess``). The 3 dB may be
 optimistic. The bound takes the long-channel γ of 2/3, while the kit's
 channel noise reads about 2.1 at 1 GHz even for a 4 µm nfet
 (``doc/characterise.rst``). That alone is 4.9 dB, before the starving
-devices add their own noise, and the ring's power grows in proportion. A white-FM VCO has a
-period jitter of √(a/f0³), and ph0's period is four VCO periods, so its period
-jitter is twice that. The period-jitter ceiling is taken at the corner where
+devices add their own noise, and the ring's power grows in proportion.
+
+A white-FM VCO has a period jitter of √(a/f0³), and ph0's period is four VCO
+periods, so its period jitter is twice that. The period-jitter ceiling is taken at the corner where
 it is tightest, which is the corner of lowest f_c, where the loop corrects
 least (ss_cold in the run below). The ring power is the most that any corner
 needs at its own temperature.
