@@ -346,7 +346,7 @@ GOOD_TUNING = "\n".join([loop_tables.MARK, "corner,process,temp_c,res,cap,vctrl_
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD_TUNING.replace(loop_tables.MARK, "# made by hand"), "generator"),
+    (GOOD_TUNING.replace(loop_tables.MARK, "# tuning table"), "generator"),
     (GOOD_TUNING.replace("f_mhz", "freq"), "no column 'f_mhz'"),
     (GOOD_TUNING.replace(",note", ""), "no column 'note'"),
     (GOOD_TUNING.replace("0.9,200", "0.9,two hundred"), "not a number"),
@@ -409,12 +409,8 @@ def test_limits_file_without_a_row_is_refused(tmp_path):
     ("[noise]", "[noise_shares]", "missing table \\[noise\\]"),
 ])
 def test_bad_loop_choices_are_refused(tmp_path, old, new, message):
-    text = CONVERTER.read_text()
-    assert old in text
-    path = tmp_path / "converter.toml"
-    path.write_text(text.replace(old, new))
     with pytest.raises(InputError, match=message):
-        load_choices(path)
+        load_choices(converter_with(tmp_path, old, new))
 
 
 # the command
