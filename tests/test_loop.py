@@ -554,7 +554,7 @@ def converter_with(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ("lock_start_span_ns = 80 ", "lock_start_span_ns = 80.001 ", "longer than the 80 ns reference period"),
-    ("f_ref = 12.5e6", "f_ref = 13e6", "not valid"),
+    ("f_ref = 12.5e6", "f_ref = 13e6", "must equal fs"),
     ("reset_pulse_ps = 200 ", "reset_pulse_ps = 20000 ", "quarter of the reference period"),
     ("vdd = 1.8", "vdd = 1.9", "corner tt has 1.8 V"),
     ("lock_preset_mv = 100 ", "lock_preset_mv = 820 ", "leaves the rails"),
@@ -566,8 +566,7 @@ def test_choices_that_clash_are_refused(tmp_path, old, new, message):
     done = run_tool("loop", path, *table_arguments(paths))
     assert done.returncode == 2, done.stdout[-500:]
     assert len(done.stderr.strip().splitlines()) == 1
-    if message != "not valid":
-        assert message in done.stderr
+    assert message in done.stderr
 
 
 def test_span_of_exactly_one_period_is_taken(tmp_path):
