@@ -612,3 +612,13 @@ def test_json_has_no_infinity_without_mismatch(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "Infinity" not in done.stdout
     json.loads(done.stdout)
+
+
+def test_faster_reference_shortens_the_period_under_the_sweep(tmp_path):
+    text = CONVERTER.read_text().replace("fs = 200e6", "fs = 208e6").replace("f_ref = 12.5e6", "f_ref = 13e6")
+    path = tmp_path / "converter.toml"
+    path.write_text(text)
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", path, *table_arguments(paths))
+    assert done.returncode == 2
+    assert "longer than the 76.9231 ns reference period" in done.stderr
