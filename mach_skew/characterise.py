@@ -156,21 +156,27 @@ def mos_dc_rows(raw, device, process, temp_c, lengths=LENGTHS_UM, drains=DRAIN_V
     return rows
 
 
+def device_rows(pool, kind, device, sweep):
+    """Rows of one device over every process and temperature, a run each."""
+    jobs = []
+    for process, temp_c in itertools.product(PROCESSES, TEMPERATURES):
+        def job(worker, process=process, temp_c=temp_c):
+            return sweep(worker, f"{kind}_{device}_{process}_{temp_label(temp_c)}", process, temp_c)
+        jobs.append((f"{kind} {device}", job))
+    return [row for block in pool.run(jobs) for row in block]
+
+
 def mos_tables(pool, kit, **_):
     tables = []
     for device in DEVICES:
-        jobs = []
-        for process, temp_c in itertools.product(PROCESSES, TEMPERATURES):
-            def job(worker, process=process, temp_c=temp_c, device=device):
-                name = f"mos_{device}_{process}_{temp_label(temp_c)}"
-                raw = worker.simulate(name, mos_dc_deck(kit, device, process, temp_c))
-                return mos_dc_rows(raw, device, process, temp_c)
-            jobs.append((f"mos {device}", job))
-        rows = [row for block in pool.run(jobs) for row in block]
+        def sweep(worker, name, process, temp_c, device=device):
+            raw = worker.simulate(name, mos_dc_deck(kit, device, process, temp_c))
+            return mos_dc_rows(raw, device, process, temp_c)
         tables.append((f"mos_{device}.csv",
                        f"sky130_fd_pr__{device} DC sweeps, W = {WIDTH_UM} um, gm and gds from the model's "
                        f"operating point, sky130.lib.spice sections tt, ss and ff",
-                       ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s"), rows))
+                       ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s"),
+                       device_rows(pool, "mos", device, sweep)))
     return tables
 
 
@@ -254,22 +260,16 @@ def mos_noise_rows(raw, process, temp_c, lengths=LENGTHS_UM, gates=NOISE_GATE_V)
 def noise_tables(pool, kit, **_):
     tables = []
     for device in DEVICES:
-        jobs = []
-        for process, temp_c in itertools.product(PROCESSES, TEMPERATURES):
-            def job(worker, process=process, temp_c=temp_c, device=device):
-                name = f"noise_{device}_{process}_{temp_label(temp_c)}"
-                deck = mos_noise_deck(kit, device, process, temp_c)
-                worker.simulate(name, deck, outputs=("noise.raw",))
-                return mos_noise_rows(worker.folder / "noise.raw", process, temp_c)
-            jobs.append((f"noise {device}", job))
-        rows = [row for block in pool.run(jobs) for row in block]
+        def sweep(worker, name, process, temp_c, device=device):
+            worker.simulate(name, mos_noise_deck(kit, device, process, temp_c), outputs=("noise.raw",))
+            return mos_noise_rows(worker.folder / "noise.raw", process, temp_c)
         tables.append((f"mos_noise_{device}.csv",
                        f"sky130_fd_pr__{device} drain-current noise by .noise at 1 kHz, 10 MHz and 1 GHz, "
                        f"W = {WIDTH_UM} um, |Vds| = {NOISE_DRAIN_V:g} V, gamma = sid / (4 k T gm), "
                        f"sky130.lib.spice sections tt, ss and ff",
                        ("process", "temp_c", "w_um", "l_um", "vds_v", "vgs_v", "id_a", "gm_s",
                         "sid_1khz_a2_per_hz", "sid_10mhz_a2_per_hz", "gamma", "sid_1ghz_a2_per_hz",
-                        "gamma_1ghz"), rows))
+                        "gamma_1ghz"), device_rows(pool, "noise", device, sweep)))
     return tables
 
 
