@@ -118,21 +118,28 @@ def check_axis(values, expected, path, what):
 
 # MOS DC sweeps
 
+def gate_source(device, value="0"):
+    """The gate drive, from ground for an nfet and from the supply for a pfet."""
+    if device.startswith("pfet"):
+        return [f"Vdd vdd 0 {SUPPLY_V:g}", f"Vg vdd g {value}"]
+    return [f"Vg g 0 {value}"]
+
+
+def biased_device(index, device, drain_v, width, length):
+    """A drain source and the device on the shared gate; a pfet's source and bulk sit at the supply."""
+    if device.startswith("pfet"):
+        return [f"Vd{index} vdd d{index} {drain_v:g}",
+                device_line(f"xm{index}", f"d{index}", "g", "vdd", device, width, length)]
+    return [f"Vd{index} d{index} 0 {drain_v:g}",
+            device_line(f"xm{index}", f"d{index}", "g", "0", device, width, length)]
+
+
 def mos_dc_deck(kit, device, process, temp_c, lengths=LENGTHS_UM, drains=DRAIN_V):
-    pfet = device.startswith("pfet")
     lines = [f"{device} DC sweep at {process} {temp_c:g} C", library_header(kit, process, temp_c)]
-    if pfet:
-        lines += [f"Vdd vdd 0 {SUPPLY_V:g}", "Vg vdd g 0"]
-    else:
-        lines.append("Vg g 0 0")
+    lines += gate_source(device)
     saves = []
     for index, (length, drain) in enumerate(itertools.product(lengths, drains)):
-        if pfet:
-            lines.append(f"Vd{index} vdd d{index} {drain:g}")
-            lines.append(device_line(f"xm{index}", f"d{index}", "g", "vdd", device, WIDTH_UM, length))
-        else:
-            lines.append(f"Vd{index} d{index} 0 {drain:g}")
-            lines.append(device_line(f"xm{index}", f"d{index}", "g", "0", device, WIDTH_UM, length))
+        lines += biased_device(index, device, drain, WIDTH_UM, length)
         instance = model_instance(index, device)
         saves.append(f".save i(vd{index}) {instance}[gm] {instance}[gds]")
     lines += saves
@@ -190,10 +197,7 @@ def gamma(sid_a2_per_hz, gm_s, temp_c):
 def mos_noise_deck(kit, device, process, temp_c, lengths=LENGTHS_UM, gates=NOISE_GATE_V):
     pfet = device.startswith("pfet")
     lines = [f"{device} drain-current noise at {process} {temp_c:g} C", library_header(kit, process, temp_c)]
-    if pfet:
-        lines += [f"Vdd vdd 0 {SUPPLY_V:g}", f"Vg vdd g dc {gates[0]:g} ac 1"]
-    else:
-        lines.append(f"Vg g 0 dc {gates[0]:g} ac 1")
+    lines += gate_source(device, f"dc {gates[0]:g} ac 1")
 
     # The drain current runs through a 0 V source that H turns into a voltage,
     # so the output noise in V^2/Hz reads as the drain's A^2/Hz.
@@ -287,21 +291,12 @@ def mismatch_seed(device, size):
 def mismatch_deck(kit, device, size, samples=MISMATCH_SAMPLES):
     width, length = size
     seed = mismatch_seed(device, size)
-    pfet = device.startswith("pfet")
     lines = [f"{device} {width:g}/{length:g} um mismatch samples, seed {seed}",
              library_header(kit, "tt_mm", 27), f".option seed={seed}"]
-    if pfet:
-        lines += [f"Vdd vdd 0 {SUPPLY_V:g}", "Vg vdd g 0"]
-    else:
-        lines.append("Vg g 0 0")
+    lines += gate_source(device)
     saves = []
     for index in range(samples):
-        if pfet:
-            lines.append(f"Vd{index} vdd d{index} {MISMATCH_DRAIN_V:g}")
-            lines.append(device_line(f"xm{index}", f"d{index}", "g", "vdd", device, width, length))
-        else:
-            lines.append(f"Vd{index} d{index} 0 {MISMATCH_DRAIN_V:g}")
-            lines.append(device_line(f"xm{index}", f"d{index}", "g", "0", device, width, length))
+        lines += biased_device(index, device, MISMATCH_DRAIN_V, width, length)
         saves.append(f"i(vd{index})")
     for first in range(0, len(saves), 20):
         lines.append(".save " + " ".join(saves[first:first + 20]))

@@ -76,8 +76,7 @@ class Loop:
 
     def open_loop(self, frequency):
         """Continuous open-loop gain of the phase loop."""
-        s = 2j * math.pi * frequency
-        return self.icp / (2 * math.pi) * self.impedance(frequency) * 2 * math.pi * self.kvco / (s * self.divide)
+        return self.gain * self.impedance(frequency) / (2j * math.pi * frequency)
 
     def sampled_open_loop(self, frequency):
         """Open-loop gain with the PFD as an impulse sampler at f_ref.
@@ -225,13 +224,18 @@ def period_jitter(white_fm, f_vco, cycles=1):
     return math.sqrt(cycles * white_fm / f_vco**3)
 
 
+def _ring_bound(temp_k, f_vco, excess_db):
+    """a P of a ring at the excess over the bound L(df) = 7.33 kT/P (f0/df)^2."""
+    return RING_BOUND_FACTOR * BOLTZMANN * temp_k * f_vco**2 * 10 ** (excess_db / 10)
+
+
 def ring_power(white_fm, temp_k, f_vco, excess_db):
-    """Ring power that reaches a within the excess over the bound 7.33 kT/P (f0/df)^2."""
-    return RING_BOUND_FACTOR * BOLTZMANN * temp_k * f_vco**2 * 10 ** (excess_db / 10) / white_fm
+    """Ring power that reaches a within the excess over the bound."""
+    return _ring_bound(temp_k, f_vco, excess_db) / white_fm
 
 
 def ring_white_fm(power_w, temp_k, f_vco, excess_db):
-    return RING_BOUND_FACTOR * BOLTZMANN * temp_k * f_vco**2 * 10 ** (excess_db / 10) / power_w
+    return _ring_bound(temp_k, f_vco, excess_db) / power_w
 
 
 def pump_transfer(loop, frequency):
@@ -292,10 +296,7 @@ def ripple(loop, reset_s, up, down, f_vco, slices, harmonics=RIPPLE_HARMONICS):
     for start, width, current in pump_pulses(reset_s, up, down):
         coefficient += current * np.exp(-1j * k * omega * start) * (1 - np.exp(-1j * k * omega * width)) / (1j * k * omega)
     coefficient /= loop.period
-    s = 1j * k * omega
-    flt = loop.filter
-    impedance = (1 + s * flt.tau_zero) / (s * flt.total * (1 + s * flt.tau_pole))
-    cycles = loop.kvco * coefficient * impedance / s
+    cycles = loop.kvco * coefficient * loop.impedance(k * loop.f_ref) / (1j * k * omega)
     edges = np.arange(loop.divide)
     # two-sided series: each positive harmonic and its conjugate
     deviations = -2 * np.real(np.exp(1j * np.outer(edges, k) * omega / f_vco) @ cycles) / f_vco

@@ -126,15 +126,6 @@ def vco_point(tuning, target, control_low, control_high):
 
 # pump current over the corners
 
-def _crossing_vgs(sweep, density):
-    """Vgs at which the sweep's current density reaches the one asked for, on a log scale."""
-    logs = [math.log(value) for value in sweep.current_density]
-    target = math.log(density)
-    if not logs[0] <= target <= logs[-1]:
-        raise InputError(f"a current density of {density:.3g} A/um is outside the device table")
-    return interpolate(tuple(logs), sweep.vgs, target, "device table")
-
-
 def bias_spread(corners, sweeps, factors_r, vdd, gm_over_id):
     """I_cp at each corner over I_cp at tt 27 C, for a resistor reference into an nfet diode.
 
@@ -151,8 +142,7 @@ def bias_spread(corners, sweeps, factors_r, vdd, gm_over_id):
         raise InputError(f"the nfet table never reaches gm/Id = {gm_over_id:g} at tt 27 C")
     fraction = (gm_over_id - ratios[index]) / (ratios[index - 1] - ratios[index])
     vgs_typical = typical.vgs[index] + fraction * (typical.vgs[index - 1] - typical.vgs[index])
-    density_typical = math.exp(interpolate(typical.vgs, tuple(math.log(v) for v in typical.current_density),
-                                           vgs_typical, "device table"))
+    log_typical = interpolate(typical.vgs, typical.log_density, vgs_typical, "device table")
     spread = {}
     for corner in corners:
         sweep = sweeps.get((corner.process, corner.temp_c))
@@ -160,10 +150,9 @@ def bias_spread(corners, sweeps, factors_r, vdd, gm_over_id):
             raise InputError(f"the nfet table has no {corner.process} {corner.temp_c:g} C sweep")
         r_factor = factors_r[corner.name]
 
-        def excess(vgs):
-            wanted = density_typical * (vdd - vgs) / (vdd - vgs_typical) / r_factor
-            return math.log(math.exp(interpolate(sweep.vgs, tuple(math.log(v) for v in sweep.current_density),
-                                                 vgs, "device table"))) - math.log(wanted)
+        def excess(vgs, sweep=sweep, r_factor=r_factor):
+            wanted = log_typical + math.log((vdd - vgs) / (vdd - vgs_typical) / r_factor)
+            return interpolate(sweep.vgs, sweep.log_density, vgs, "device table") - wanted
         low, high = sweep.vgs[0], min(sweep.vgs[-1], vdd * (1 - 1e-6))
         if excess(low) > 0 or excess(high) < 0:
             raise InputError(f"no bias point for the nfet diode at corner {corner.name}")
@@ -206,6 +195,11 @@ class CornerResult:
     lock: dict = field(default_factory=dict)
 
     @property
+    def loop_gain(self):
+        """I_cp K_vco R in units of the tt pump current and resistance."""
+        return self.bias * self.vco.kvco * self.r_factor
+
+    @property
     def noise_ratio(self):
         """K_vco T / I_cp in the pump's own spread, the resistor's share grows with its root."""
         return self.vco.kvco * self.corner.temp_k / self.bias
@@ -231,12 +225,10 @@ class Design:
     filter: phase.Filter
     rule_corner: str
     centre_gain: float
-    capacitance_limit: float
     verdicts: list
     picks: dict
     ring_period_ceiling_s: float
     ring_power_w: float
-    ring_corner: str
     spur_target_dbc: float
     stretch_spur_periodic_s: float
     crossover_target: float
@@ -257,9 +249,6 @@ def pick(results, key, greatest=True):
 def check_choices(converter, choices, spec):
     """Choices that are each valid alone but not together with the converter and the corners."""
     period = 1 / converter.f_ref
-    if converter.divide % converter.slices:
-        raise InputError(f"a divide ratio of {converter.divide} does not hold {converter.slices} phases "
-                         "a whole number of times")
     if choices.lock_start_span_s > period * (1 + 1e-9):
         raise InputError(f"the lock sweep's {choices.lock_start_span_s * 1e9:g} ns is longer than the "
                          f"{period * 1e9:g} ns reference period")
@@ -305,7 +294,7 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
         result.bias = spread[result.corner.name]
 
     # filter centred on the extreme loop gains, I_cp from the resistor's share at the worst corner
-    gains = [r.bias * r.vco.kvco * r.r_factor for r in results]
+    gains = [r.loop_gain for r in results]
     centre = math.sqrt(min(gains) * max(gains))
     crossover_target = converter.f_ref / choices.crossover_divisor
     rule = pick(results, lambda r: r.noise_ratio)
@@ -349,10 +338,7 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
         result.ripple = phase.ripple(lp, choices.reset_pulse_s, up, down, f_vco, converter.slices)
         result.lock = lock_sweep(lp, result.vco, choices, spec, f_vco)
 
-    verdicts = judge(results, choices, spec, budget, converter)
-    area = flt.total / typical.mim_f_per_um2
-    verdicts.insert(1, Verdict("C1 + C2 in the MIM area", "-", f"{area:.0f} um2 ({flt.total * 1e12:.1f} pF)",
-                               f"<= {choices.mim_area_um2:g} um2", area <= choices.mim_area_um2))
+    verdicts = judge(results, choices, spec, budget, converter, flt.total, typical.mim_f_per_um2)
     ring_result = pick(results, lambda r: r.ring_white_fm_max, greatest=False)
     power_result = pick(results, lambda r: phase.ring_power(r.ring_white_fm_max, r.corner.temp_k, f_vco,
                                                            choices.ring_excess_db))
@@ -369,7 +355,6 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
         filter=flt,
         rule_corner=rule.corner.name,
         centre_gain=centre,
-        capacitance_limit=choices.mim_area_um2 * typical.mim_f_per_um2,
         verdicts=verdicts,
         picks={
             "highest f_low": pick(results, lambda r: r.vco.f_low).corner.name,
@@ -379,12 +364,11 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             "lowest f_c": pick(results, lambda r: r.crossover, greatest=False).corner.name,
             "tightest ring ceiling": ring_result.corner.name,
             "most ring power": power_result.corner.name,
-            "largest loop gain": pick(results, lambda r: r.bias * r.vco.kvco * r.r_factor).corner.name,
-            "smallest loop gain": pick(results, lambda r: r.bias * r.vco.kvco * r.r_factor, greatest=False).corner.name,
+            "largest loop gain": pick(results, lambda r: r.loop_gain).corner.name,
+            "smallest loop gain": pick(results, lambda r: r.loop_gain, greatest=False).corner.name,
         },
         ring_period_ceiling_s=phase.period_jitter(ring_result.ring_white_fm_max, f_vco, converter.slices),
         ring_power_w=ring_power_w,
-        ring_corner=ring_result.corner.name,
         spur_target_dbc=spur_target,
         stretch_spur_periodic_s=phase.periodic_from_spur(-spec.limits["reference_spur"], f_vco),
         crossover_target=crossover_target,
@@ -416,7 +400,7 @@ def lock_sweep(lp, vco, choices, spec, f_vco):
     return worst
 
 
-def judge(results, choices, spec, budget, converter):
+def judge(results, choices, spec, budget, converter, capacitance, mim_f_per_um2):
     verdicts = []
 
     def add(item, corner, value, limit, met):
@@ -426,6 +410,9 @@ def judge(results, choices, spec, budget, converter):
     total = math.sqrt(sum(share**2 for share in shares))
     add("noise shares fit the random jitter", "-", f"{total * 1e12:.2f} ps",
         f"{budget.timing.random_s * 1e12:.2f} ps", total <= budget.timing.random_s)
+    area = capacitance / mim_f_per_um2
+    add("C1 + C2 in the MIM area", "-", f"{area:.0f} um2 ({capacitance * 1e12:.1f} pF)",
+        f"<= {choices.mim_area_um2:g} um2", area <= choices.mim_area_um2)
     low_window, high_window = choices.crossover_window_hz
     for r in results:
         name = r.corner.name
@@ -521,7 +508,7 @@ def report_lines(design, sources):
                       f"{r.lock['above'][0] * 1e6:.2f}", f"{r.lock['below'][0] * 1e6:.2f}",
                       f"{r.static_s * 1e12:+.1f}", f"{r.ripple.spur_dbc:.1f}") for r in design.results])
     lines.append(f"  ring: ph0 period jitter at most {design.ring_period_ceiling_s * 1e12:.2f} ps "
-                 f"(the tightest corner, {design.ring_corner}); the ring needs "
+                 f"(the tightest corner, {design.picks['tightest ring ceiling']}); the ring needs "
                  f"{design.ring_power_w * 1e3:.2f} mW at {design.picks['most ring power']} "
                  f"at {choices.ring_excess_db:g} dB over the bound")
     lines.append(f"  control path: at most {min(r.control_ceiling_ohm for r in design.results) / 1e3:.2f} kOhm "
@@ -550,7 +537,7 @@ def as_dict(design):
         "spur_target_dbc": design.spur_target_dbc,
         "ring_period_ceiling_s": design.ring_period_ceiling_s,
         "ring_power_w": design.ring_power_w,
-        "ring_corner": design.ring_corner,
+        "ring_corner": design.picks["tightest ring ceiling"],
         "control_path_ceiling_ohm": min(r.control_ceiling_ohm for r in design.results),
         "corners": {
             r.corner.name: {

@@ -166,13 +166,13 @@ def read_passives(path):
 class Sweep:
     """One device's Vgs sweep at a process, temperature, length and Vds."""
     vgs: tuple
-    current_density: tuple
+    log_density: tuple
     gm_over_id: tuple
 
 
-def read_sweeps(path, length_um, vds_v, columns=MOS_COLUMNS):
+def read_sweeps(path, length_um, vds_v):
     """Vgs sweeps by (process, temperature) at the table's length and Vds nearest those asked for."""
-    rows = read_rows(path, columns)
+    rows = read_rows(path, MOS_COLUMNS)
     length = nearest({row["l_um"] for row in rows}, length_um, "length", path)
     drain = nearest({row["vds_v"] for row in rows}, vds_v, "Vds", path)
     grouped = {}
@@ -187,7 +187,7 @@ def read_sweeps(path, length_um, vds_v, columns=MOS_COLUMNS):
             raise InputError(f"{path}: fewer than two conducting points at {key[0]} {key[1]:g} C")
         sweeps[key] = Sweep(
             vgs=tuple(row["vgs_v"] for row in live),
-            current_density=tuple(row["id_a"] / row["w_um"] for row in live),
+            log_density=tuple(math.log(row["id_a"] / row["w_um"]) for row in live),
             gm_over_id=tuple(row["gm_s"] / row["id_a"] for row in live),
         )
     return sweeps, length, drain

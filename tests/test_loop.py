@@ -264,7 +264,7 @@ def test_filter_is_centred_on_the_extreme_loop_gains(tmp_path):
 
 # limits, each just past
 
-def verdicts_for(**changes):
+def verdicts_for(capacitance=70e-12, **changes):
     corner = loop_design.Corner("tt", "tt", 27)
     vco = loop_design.VcoPoint(0.9, 200e6, 100e6, 300e6, 100e-6)
     result = loop_design.CornerResult(
@@ -279,7 +279,7 @@ def verdicts_for(**changes):
             setattr(result, key, value)
     converter = load(CONVERTER)
     verdicts = loop_design.judge([result], load_choices(CONVERTER), loop_design.read_spec(SPEC),
-                                 converter_budget(converter), converter)
+                                 converter_budget(converter), converter, capacitance, 2e-15)
     return {verdict.item: verdict.met for verdict in verdicts}
 
 
@@ -304,6 +304,8 @@ def verdicts_for(**changes):
     ({"lock": {"above": (3.999e-6, 0.0, False), "below": (1e-6, 0.0, True)}}, "lock time, preset above", True),
     ({"ring_s": 4.001e-12}, "ring jitter at the VCO's power", False),
     ({"pump_s": 1.001e-12}, "pump jitter", False),
+    ({"capacitance": 90.002e-12}, "C1 + C2 in the MIM area", False),
+    ({"capacitance": 89.998e-12}, "C1 + C2 in the MIM area", True),
 ])
 def test_limit_just_past(changes, item, met):
     assert verdicts_for(**changes)[item] is met
