@@ -1,6 +1,6 @@
 # mach-skew: netlists, layouts and sign-off of the sampling-clock PLL
 
-CELLS := vco
+CELLS := vco bias cp lpf
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,9 +9,13 @@ PARAMS := design/pll_params.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout extract check signoff test lock clean
+.PHONY: all params netlist layout extract check signoff test lock clean
 
-all: netlist layout signoff
+all: params netlist layout signoff
+
+# sizes from the converter and the tables in data/; the file is left alone when nothing changed
+params:
+	$(PYTHON) -m mach_skew design design/converter.toml --out $(PARAMS)
 
 netlist: $(NETLISTS)
 

@@ -1,13 +1,15 @@
 VCO
 ===
 
-The VCO is a five-stage current-starved ring. A V-to-I converter turns the
-control voltage into a current in the pfet diode ``Mpd``, whose gate ``pb``
-sets the pfet starving devices of every stage. A second mirror (``Mpn`` into
-the nfet diode ``Mnd``) gives ``nb`` for the nfet starving devices, so each
-stage charges and discharges its node with the same current. Two inverters
-buffer the last ring node to a full-swing output. The cell sits inside a p+
-substrate guard ring tied to VSS, and its pfets share one n-well tied to VDD.
+The VCO is a five-stage inverter ring. The pull-up of each stage is a plain
+pfet, and the pull-down current is set inside the stage itself. The nfet of
+the inverter (``Mn``) has its source on a node ``m`` that reaches ground
+through two branches in parallel: the stage's own V-to-I converter (``Mv``,
+whose gate is ``vctrl``, over the degeneration resistor ``Rv``) and a floor
+branch (``Mf``, whose gate is at VDD, over ``Rf``). A MOS capacitor (``Mc``)
+loads every ring node. Two inverters buffer the last ring node to a
+full-swing output. The cell sits inside a p+ substrate guard ring tied to
+VSS, and its pfets share one n-well tied to VDD.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -28,104 +30,176 @@ substrate guard ring tied to VSS, and its pfets share one n-well tied to VDD.
      - output
      - full-swing VCO clock (vco_clk at the top level)
 
-The V-to-I converter is an nfet (``Mvi``) with a res_xhigh_po degeneration
-resistor in its source, so the current grows nearly linearly once the control
-voltage is a threshold above ground. Two long nfets in series with their gates
-at VDD (``Mfl1``, ``Mfl2``) add a floor current to ``pb``. The floor keeps the
-ring running at 0.4 V at every corner, so the bench always has edges to time,
-and the PLL starts from a running VCO at power-up.
+Stage ``k`` drives the ring node ``rk`` from ``r(k-1)``, and stage 1 takes
+``r5``. Only the falling edge of a node is starved, so the period is set
+mostly by the time that ``Mv`` and ``Mf`` take to pull the node down
+through ``Mn``, and the rising edges add a nearly constant delay.
+
+Why every stage has its own V-to-I
+----------------------------------
+
+The first VCO converted the control voltage into one current and mirrored it
+into all five stages through a shared diode. The noise of that converter and
+of the mirror diode moved every stage in the same direction at the same
+time, so it added to the period coherently, and no affordable current
+brought it under the control path's share of the jitter budget (the noise of
+about 5.7 kΩ referred to vctrl). It also gave 388 to 675 MHz/V.
+
+In this ring no bias node is shared. ``vctrl`` drives the gate of ``Mv`` in
+every stage directly, and the noise of each ``Mv`` and ``Rv`` only moves its
+own stage, where it adds to the ring's own noise instead of the control
+path's. The only common node is ``vctrl`` itself, which the loop filter
+drives. The resistor in the source of ``Mv`` makes the stage current close
+to (vctrl − V_GS) / R, which is more linear than a bare nfet and less
+sensitive to the nfet's corner, and it lowers the current noise of the
+branch.
+
+The floor
+---------
+
+``Mf`` has its gate at VDD and ``Rf`` in its source, so it sinks a current
+at every control voltage. The ring therefore runs at 0.4 V at every corner,
+the bench always has edges to time, and the PLL starts from a running VCO at
+power-up when vctrl is still at 0 V.
+
+At 0.4 V ``Mv`` is nearly off, so the floor alone sets f(0.4 V). With its
+gate at VDD, ``Mf`` is far above threshold, and its current falls with
+temperature as the mobility drops. A bare nfet at 0.4 V would do the
+opposite, since subthreshold current rises steeply with temperature. ``Rf``
+takes a part of the gate drive, and its resistance rises with temperature
+(350 to 700 ppm/K in ``data/passives.csv``). Together these hold f(0.4 V)
+within a few percent between −40 °C and 125 °C at each process corner (see
+the results below). What remains is the process spread of the floor, about
+1.4 between ff and ss, and it is the main limit of the tuning range (see
+known weaknesses).
+
+The MOS load capacitors
+-----------------------
+
+``Mc`` is an nfet with its gate on the ring node and its drain, source and
+bulk on VSS. In inversion it gives about 8.5 fF/µm² of gate area, far more
+than the inverter gates and the wiring, so it sets most of the node
+capacitance. The frequency is then trimmed with ``vco_cap_w`` alone, and the
+wiring (about 19 fF a node) and the junctions matter less. The capacitance
+drops while the node is below the threshold, which makes the falling and
+rising halves of the period differ. This does not move the rows, but note
+that a linear capacitor of the same mean value would not give the same
+frequency.
 
 Sizes
 -----
 
 The sizes are set in ``design/pll_params.tcl``, which both the schematic
-(``xschem/vco.sch``) and the layout script (``layout/vco.tcl``) read. Until
-``mach-skew size`` writes that file, the values come from the hand calculation
-below, checked with ngspice sweeps of the schematic.
+(``xschem/vco.sch``) and the layout script (``layout/vco.tcl``) read. Widths
+are totals over the fingers.
 
-.. list-table:: Devices
+.. list-table:: Devices, per stage unless noted
    :header-rows: 1
 
    * - Device
      - Kind
-     - W/L (µm)
+     - Size (µm)
+     - Parameters
      - Role
-   * - Mvi
+   * - Mp1 to Mp5
+     - pfet_01v8
+     - 24 / 0.15, 4 fingers
+     - vco_pi_w, vco_pi_nf, vco_inv_l
+     - unstarved pull-up
+   * - Mn1 to Mn5
      - nfet_01v8
-     - 2 / 0.5
+     - 12 / 0.15, 2 fingers
+     - vco_ni_w, vco_ni_nf, vco_inv_l
+     - pull-down switch
+   * - Mv1 to Mv5
+     - nfet_01v8
+     - 24 / 0.5, 4 fingers
+     - vco_vi_w, vco_vi_nf, vco_vi_l
      - V-to-I converter
-   * - Rdeg
-     - res_xhigh_po_0p35
-     - L = 6
-     - degeneration, about 34 kΩ
-   * - Mfl1, Mfl2
+   * - Rv1 to Rv5
+     - res_high_po_0p35
+     - L = 2.4
+     - vco_rdeg_l
+     - degeneration, about 3.4 kΩ at tt with its contact heads
+   * - Mf1 to Mf5
      - nfet_01v8
-     - 0.42 / 15 each
-     - floor current
-   * - Mpd
-     - pfet_01v8
-     - 4 / 0.5
-     - diode, sets pb
-   * - Mpn
-     - pfet_01v8
-     - 10 / 0.5
-     - mirror into Mnd
-   * - Mnd
+     - 3 / 2
+     - vco_floor_w, vco_floor_l
+     - floor current, gate at VDD
+   * - Rf1 to Rf5
+     - res_high_po_0p35
+     - L = 0.8
+     - vco_rfloor_l
+     - floor degeneration, about 1.8 kΩ at tt, half of it the contact heads
+   * - Mc1 to Mc5
      - nfet_01v8
-     - 1 / 0.5
-     - diode, sets nb
-   * - Mps1 to Mps5
-     - pfet_01v8
-     - 10 / 0.5
-     - pfet starving devices
-   * - Mpi1 to Mpi5, Mni1 to Mni5
-     - pfet_01v8, nfet_01v8
-     - 1 / 0.15, 0.5 / 0.15
-     - ring inverters
+     - 8.6 / 2, 2 fingers
+     - vco_cap_w, vco_cap_nf, vco_cap_l
+     - load capacitor
    * - Mb1p, Mb1n, Mb2p, Mb2n
      - pfet_01v8, nfet_01v8
-     - 1, 0.5, 2, 1 / 0.15
+     - 2, 1, 4, 2 / 0.15
+     - vco_b1p_w, vco_b1n_w, vco_b2p_w, vco_b2n_w, vco_buf_l
      - output buffer
 
-Hand calculation
-----------------
+The resistances come from ``data/passives.csv`` (348 Ω/□ and 963 Ω for the
+two contact heads of a piece at tt). The schematic gives the fingers with
+``nf``. ngspice accepts every finger count and length above at all five
+corners.
 
-A starved stage swings its node by about VDD/2 with the starving current
-``I`` before the next stage switches, so the delay is ``C·VDD/(2I)`` and the
-ring of ``N`` stages runs at
+The first sizes (``Mv`` 8 / 0.5 in two fingers over ``Rv`` of L = 0.8, and
+``Mc`` of 9 µm) met the rows on the schematic with little margin, and the
+extracted layout adds about 19 fF to every node. A longer ``Rv`` with a
+proportionally wider ``Mv`` turns the stage current on at a lower control
+voltage at the slow corners, which widens the range at ss −40 °C, but the
+tuning curve then bends upwards at high control and the slope at 200 MHz
+grows at the slow hot corner. The sizes above are a compromise between the
+two (see known weaknesses). Note that trims of ``vco_cap_w`` move every
+frequency together, by about 8 % per µm.
 
-.. math::
+Layout
+------
 
-   f = \frac{I}{N \, C \, V_{DD}}
+Each stage is one column, and the five columns stand in the order 2, 4, 1,
+3, 5 from the left, with r5 next to the buffer. From the top down a column
+holds the VDD rail on its n-tap, ``Mp``, the ring channel, ``Mn`` with
+``Mc`` beside it, the bars of ``m``, VDD and ``vctrl``, ``Mv`` with ``Mf``
+beside it, and the two resistors. A p-tap stripe under every ``Mc`` ties its
+diffusion to VSS and keeps every nfet within 15 µm of a substrate tap (the
+n-well blocks the guard ring above). The ring channel holds one metal1 track
+per node. Every input vertical lies half a column left of its stage's
+outputs, so that all hops span nearly the same distance, and the shorter
+tracks are lengthened to the longest, so every node carries the same length
+of track. ``vctrl`` runs as a metal1 bar along the gates of ``Mv``, a whole
+row away from the channel, and enters from the left side on metal2. The
+floor gates take VDD from a bar of their own, fed down the left side.
 
-The node capacitance ``C`` is the next inverter's gate, about
-(1 + 0.5) µm × 0.15 µm × 8.4 fF/µm² ≈ 1.9 fF plus overlap, about 1 fF of
-drain junction, and the wiring. The first layout of the ring showed about
-5 fF of wiring per node, so we take ``C`` ≈ 8.5 fF. For 300 MHz at 1.4 V at
-the slowest corner, with ``N`` = 5, the stage needs
+The cell is 44.7 µm × 32.8 µm (1487 µm² from the signoff area figure), with
+192 fF of extracted wiring in all.
 
-.. math::
+.. list-table:: Extracted wiring of the ring nodes
+   :header-rows: 1
 
-   I = f \, N \, C \, V_{DD} = 300\,\text{MHz} \times 5 \times 8.5\,\text{fF} \times 1.8\,\text{V} \approx 23\,\mu\text{A}
+   * - Node
+     - Wiring (fF)
+     - Of which to other ring nodes (fF)
+   * - r1
+     - 19.9
+     - 7.0
+   * - r2
+     - 18.7
+     - 6.4
+   * - r3
+     - 19.1
+     - 6.9
+   * - r4
+     - 19.6
+     - 7.5
+   * - r5
+     - 18.5
+     - 4.8
 
-The degeneration resistor is 2 kΩ/□ × 6 µm / 0.35 µm ≈ 34 kΩ. At 1.4 V and
-ss −40 °C, with ``V_GS`` ≈ 0.75 V, ``Mvi`` carries (1.4 − 0.75) / 34 kΩ ≈
-19 µA, and the floor adds 1.5 to 3 µA. The starving devices mirror ``pb`` at
-10/4 = 2.5 times, which gives about 50 µA of stage current. That is twice the
-23 µA above, and it covers the loss of headroom of the pfet starving devices
-at ss −40 °C, where ``V_SG`` is largest.
-
-At 0.4 V the V-to-I nfet is below threshold at every corner, so the floor
-alone sets the frequency. Its 2 µA at tt, times 2.5, is 5 µA of stage
-current, which gives 5 µA / (5 × 8.5 fF × 1.8 V) ≈ 65 MHz, well under the
-160 MHz limit. The floor current is highest at ff −40 °C, and that corner
-sets f(0.4 V). Note that this differs from a VCO without a floor, where f(0.4 V)
-peaks at ff 125 °C because the subthreshold current rises with temperature.
-
-The diode ``Mpd`` is kept short (L = 0.5 µm) because ``pb`` carries the gates
-of all five pfet starving devices. With L = 1 µm the larger gate area made
-``pb`` settle for more than 400 ns at 0.4 V, and the period drifted by 1 % to
-3 % across the window.
+Each ring node couples 0.02 fF to ``vctrl``, and each ``m`` node 0.95 fF.
 
 Bench
 -----
@@ -136,9 +210,9 @@ estimate of the clock inputs of phasegen and div16 (two static flops of the
 Johnson counter, four retiming flops through the clock star, the first
 single-phase clocked flop of the divider, and about 100 µm of clock wiring)
 until those cells exist. One ring node is held low in the operating point, so
-the ring cannot rest at its balanced state. Without that kick the extracted
-ring did not start within 400 ns at 0.4 V at either hot corner (see the
-start-up runs in ``doc/design_review.rst``).
+the ring cannot rest at its balanced state. Without that kick the first
+extracted ring did not start within 400 ns at 0.4 V at either hot corner
+(see the start-up runs in ``doc/design_review.rst``).
 
 ``benches/vco_post.py`` finds the rising edges of the output at VDD/2 and
 takes the frequency from the first and last edges after 10 ns. The figure
@@ -177,12 +251,12 @@ voltage for 200 MHz (5 %).
 Results
 -------
 
-The figures below come from ``signoff run signoff/pll.toml`` in ``.ci/run`` on
-a fresh clone of commit 3851fb3, on the extracted layout (parasitic
-capacitance) at the five corners of the specification. The run at f25ffe6,
-after the schematic was redrawn with the same netlist, gave the same figures.
+The figures below come from ``signoff sim`` of the vco bench on the
+extracted layout (parasitic capacitance) at the five corners of the
+specification, with the bench stanza of ``signoff/pll.toml``. They are to be
+replaced by the figures of the next ``signoff run signoff/pll.toml``.
 
-.. list-table:: Extracted VCO, signoff run at 3851fb3
+.. list-table:: Extracted VCO, signoff sim of the vco bench
    :header-rows: 1
 
    * - Corner
@@ -193,73 +267,90 @@ after the schematic was redrawn with the same netlist, gave the same figures.
      - kvco_mhz_per_v
      - supply_1v4_ua
    * - tt
-     - 68.2
-     - 447.7
-     - 491.7
-     - 0.867
-     - 514
-     - 116.0
+     - 127.8
+     - 326.0
+     - 385.2
+     - 0.966
+     - 249
+     - 610.5
    * - ss_cold
-     - 69.6
-     - 332.4
-     - 354.2
-     - 1.017
-     - 388
-     - 87.5
+     - 112.4
+     - 249.8
+     - 283.5
+     - 1.160
+     - 213
+     - 453.7
    * - ss_hot
-     - 42.9
-     - 404.2
-     - 469.3
-     - 0.903
-     - 475
-     - 106.1
+     - 110.9
+     - 313.7
+     - 373.7
+     - 1.019
+     - 259
+     - 586.6
    * - ff_cold
-     - 95.6
-     - 502.4
-     - 531.4
-     - 0.825
-     - 580
-     - 128.6
+     - 156.5
+     - 374.7
+     - 443.7
+     - 0.842
+     - 242
+     - 699.4
    * - ff_hot
-     - 44.9
-     - 572.3
-     - 662.7
-     - 0.811
-     - 675
-     - 155.4
+     - 151.5
+     - 431.0
+     - 525.7
+     - 0.779
+     - 238
+     - 859.4
 
-vco_low is worst at ff_cold, where the floor current is largest, with
-95.6 MHz against 160 MHz (64.4 MHz of margin). vco_high is worst at ss_cold
-with 332.4 MHz against 240 MHz (92.4 MHz of margin).
+vco_low is worst at ff_cold with 156.5 MHz against 160 MHz (3.5 MHz of
+margin). vco_high is worst at ss_cold with 249.8 MHz against 240 MHz
+(9.8 MHz of margin). The tuning slope at 200 MHz lies between 213 and
+259 MHz/V, a spread of 1.22 over the corners, against 388 to 675 MHz/V for
+the first VCO. The highest frequency that the divider must follow is
+526 MHz, at ff_hot. f(0.4 V) moves by 3 % between −40 °C and 125 °C at ff
+and by 1.4 % at ss.
 
-The tuning slope at 200 MHz lies between 388 and 675 MHz/V, two to three
-times the 200 MHz/V that the loop plan assumed, and it spreads by 1.74 over
-the corners. The loop synthesis will size the pump current for this slope,
-and the VCO is to be re-sized by ``mach-skew size``. The highest frequency
-that the divider must follow is 663 MHz, at ff_hot rather than ff_cold.
-
-The layout is 17.2 µm × 19.6 µm (322 µm² from the signoff area figure) with
-68 fF of extracted wiring in all. Each ring node carries 2.7 fF to 2.9 fF of
-wiring (3.4 fF on r5, which also drives the buffer), of which about 1.7 fF
-is coupling to other ring nodes.
-
-.. list-table:: Run time on this machine (8 cores)
+.. list-table:: Run time on this machine (8 cores, shared)
    :header-rows: 1
 
    * - Run
      - Wall time
-   * - ngspice on the extracted VCO at tt, 0.9 V control, 10 ps step ceiling, one thread
-     - 36 s per simulated µs, plus 0.7 s to load the models
-   * - ``signoff run signoff/pll.toml`` (drc, lvs, pex, lef, and the vco bench at five corners in parallel)
-     - 87 s (6 min 48 s of CPU)
-   * - ``.ci/run`` on a fresh clone (build, pytest, sign-off)
-     - 260 s at 3851fb3, 271 s at f25ffe6
+   * - vco bench on the extracted VCO, one corner (11 transients, 1.88 µs simulated, one thread)
+     - 174 s to 206 s, four corners in parallel
+   * - ``signoff sim`` of the vco bench, five corners with ``-j 4``
+     - 365 s (16 min of CPU)
+   * - ``signoff run --only drc,lvs,pex,lef`` on the vco alone
+     - 11 s
+
+The extracted ring now has 69 devices (every finger extracts as a device)
+against 24 for the first VCO, so the bench costs about 100 s per simulated µs
+instead of 36 s.
 
 Known weaknesses
 ----------------
 
-The ring nodes r1 to r4 differ by about ±3.5 % in wiring capacitance, and r5
-carries the buffer. The nb bias net couples 0.14 fF to r1, so the ring kicks
-the nfet mirror slightly. The n-tap columns of the n-well reach VDD through
-li only. None of these moves the rows, but they matter for jitter, which is
-not measured yet.
+The margins are smaller than the targets that we keep against the rows.
+f(0.4 V) is within 10 MHz of its limit at both ff corners, and the tuning
+slope at 200 MHz exceeds the 250 MHz/V of the loop plan at ss_hot (259) and
+reaches it at tt (249). The process spread of the floor (about 1.4 between ff
+and ss) and of the V-to-I slope sets this. A longer ``Rv`` with a wider
+``Mv`` widened the range but raised the slope at tt and ss_hot to 270 to
+290 MHz/V, and a shorter one lost f(1.4 V) at ss_cold.
+
+The curve bends upwards at high control. Between 1.3 V and 1.4 V the slope
+reaches 450 MHz/V at ff_hot, which the loop sees while it pulls in from
+above.
+
+The ring draws 454 to 859 µA at 1.4 V control, over the 400 µA budget of the
+plan for the VCO. Most of it charges the MOS load capacitors.
+
+The load capacitors are MOS gates, so the node capacitance depends on the
+node voltage, and their share of the frequency spread follows the oxide
+corner.
+
+The ring nodes carry 18.5 fF to 19.9 fF of wiring (±3.6 %), and r5 also
+drives the buffer. The five ``Mv`` gates load ``vctrl`` with their gate
+capacitance, and each ``m`` node, which jumps at every falling edge of its
+stage, reaches ``vctrl`` through the gate-drain overlap of ``Mv`` and 0.95 fF
+of wiring. Jitter and the ripple on ``vctrl`` have not been measured for
+this ring yet.

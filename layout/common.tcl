@@ -179,3 +179,55 @@ proc pin {name layer x0 y0 x1 y1 class use} {
     port class $class
     port use $use
 }
+
+# Finger pitch, diffusion half-width and gate contact rows of a generated MOSFET. The rows are
+# heights of the contact centres above the channel centre, empty where the device has none.
+proc finger_geometry {model parameters} {
+    global finger_geometries top_cell
+    set key [list $model $parameters]
+    if {![info exists finger_geometries($key)]} {
+        lassign [device_cell $model $parameters] cell centre_x centre_y
+        set body [expr {[string match *pfet* $model] ? "pfet" : "nfet"}]
+        set diffusion [expr {$body eq "pfet" ? "pdiff" : "ndiff"}]
+        set nf [dict get $parameters nf]
+        set l [dict get $parameters l]
+        load $cell
+        set saved_units [units]
+        units microns
+        select top cell
+        box values -100um -100um 100um 100um
+        select clear
+        select area $body
+        lassign [select bbox] left bottom right top
+        set pitch [expr {$nf > 1 ? ($right - $left - $l) / ($nf - 1) : $l + 0.29}]
+        select clear
+        select area $diffusion
+        lassign [select bbox] left bottom right top
+        set half_width [expr {($right - $left) / 2.0}]
+        select clear
+        select area pc
+        lassign [select bbox] left bottom right top
+        set top_row [expr {$top > $centre_y ? $top - 0.085 - $centre_y : ""}]
+        set bottom_row [expr {$bottom < $centre_y ? $bottom + 0.085 - $centre_y : ""}]
+        select clear
+        units {*}$saved_units
+        load $top_cell
+        set finger_geometries($key) [list $pitch $half_width $top_row $bottom_row]
+    }
+    return $finger_geometries($key)
+}
+
+# Half-length of a generated resistor from its centre to the ends of its contact heads
+proc resistor_reach {model parameters} {
+    global top_cell
+    lassign [device_cell $model $parameters] cell
+    load $cell
+    set saved_units [units]
+    units microns
+    select top cell
+    lassign [select bbox] left bottom right top
+    select clear
+    units {*}$saved_units
+    load $top_cell
+    return [expr {($top - $bottom) / 2.0}]
+}

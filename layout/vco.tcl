@@ -1,310 +1,430 @@
-# Current-starved five-stage ring VCO with its V-to-I bias and output buffer
+# Five-stage ring VCO, each stage with its own degenerated V-to-I and floor, and the output buffer
 source design/pll_params.tcl
 source layout/common.tcl
 
 start_cell vco
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
+set resistor sky130_fd_pr__res_high_po_0p35
 
-proc mos {w l pad_side} {
-    set pads [dict get {top {topc 1 botc 0} bottom {topc 0 botc 1}} $pad_side]
-    return [list w $w l $l nf 1 m 1 guard 0 {*}$pads]
+proc mos {w l nf pads} {
+    set rows [dict get {top {topc 1 botc 0} bottom {topc 0 botc 1} both {topc 1 botc 1}} $pads]
+    return [list w $w l $l nf $nf m 1 guard 0 {*}$rows]
 }
 
-proc row_pad {model pad_side devices} {
-    set pad 0
-    foreach {w l} $devices {
-        set pad [expr {max($pad, [gate_pad_offset $model [mos $w $l $pad_side]])}]
+# Geometry of a MOSFET before it is placed: pitch, half-width, top and bottom contact rows
+proc shape {model w l nf pads} {
+    return [finger_geometry $model [mos $w $l $nf $pads]]
+}
+
+# Placed MOSFET with its channel centred on x y; records what the routing below needs
+proc place_mos {name model x y w l nf pads} {
+    global device
+    set parameters [mos $w $l $nf $pads]
+    lassign [finger_geometry $model $parameters] pitch half top bottom
+    set x [on_grid $x]
+    set y [on_grid $y]
+    place_device $name $model $x $y $parameters
+    foreach key {x y w l nf pitch half} value [list $x $y $w $l $nf $pitch $half] {
+        set device($name,$key) $value
     }
-    return $pad
+    set device($name,top) [expr {$top eq "" ? "" : $y + $top}]
+    set device($name,bottom) [expr {$bottom eq "" ? "" : $y + $bottom}]
 }
 
-# Gate contact of a placed device widened to a landing for a via1 at via_x
-proc gate_tab {name x l via_x} {
-    global gate_pad
-    set y $gate_pad($name)
-    set half [pad_half $l]
-    rectangle metal1 [expr {min($x - $half, $via_x - 0.16)}] [expr {$y - 0.13}] \
-        [expr {max($x + $half, $via_x + 0.16)}] [expr {$y + 0.13}]
-    via1 $via_x $y h v
+proc column {name index} {
+    global device
+    return [expr {$device($name,x) + ($index - $device($name,nf) / 2.0) * $device($name,pitch)}]
 }
 
-# Gate contact of a placed device joined to the bias bus at bus_y
-proc bus_stub {name x l bus_y} {
-    global gate_pad
-    set half [pad_half $l]
-    rectangle metal1 [expr {$x - $half}] [expr {min($gate_pad($name) - 0.115, $bus_y - 0.13)}] \
-        [expr {$x + $half}] [expr {max($gate_pad($name) + 0.115, $bus_y + 0.13)}]
+proc finger {name index} {
+    global device
+    return [expr {$device($name,x) + ($index - ($device($name,nf) - 1) / 2.0) * $device($name,pitch)}]
 }
 
-proc vss_strap {column top} {
-    global ring_metal
-    vertical metal1 $column [expr {$ring_metal - 0.1}] [expr {$top + 0.1}] 0.23
+proc top_edge {name} {
+    global device
+    return [expr {$device($name,y) + $device($name,w) / 2.0}]
 }
 
-# Sources of devices whose gates face a bias bus hop over it on metal2
-proc vdd_jumper {column top} {
-    global rail_via
-    set start [expr {$top - 0.16}]
-    via1 $column $start v v
-    vertical metal2 $column $start $rail_via 0.14
-    via1 $column $rail_via h v
+proc bottom_edge {name} {
+    global device
+    return [expr {$device($name,y) - $device($name,w) / 2.0}]
 }
 
-proc vss_jumper {column bottom} {
-    global ring_via
-    set start [expr {$bottom + 0.16}]
-    via1 $column $start v v
-    vertical metal2 $column $ring_via $start 0.14
-    via1 $column $ring_via h v
+proc left_edge {name} {
+    global device
+    return [expr {$device($name,x) - $device($name,half)}]
+}
+
+proc right_edge {name} {
+    global device
+    return [expr {$device($name,x) + $device($name,half)}]
+}
+
+# Fingers contacted on one side. Below 0.26 um the generator alternates the contacts of a
+# multi-finger device, the first finger taking the bottom one.
+proc side_fingers {name side} {
+    global device
+    set nf $device($name,nf)
+    set alternate [expr {$nf > 1 && $device($name,top) ne "" && $device($name,bottom) ne ""
+        && $device($name,l) < 0.26}]
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        if {!$alternate || ($i % 2 == 1) == ($side eq "top")} {
+            lappend fingers [finger $name $i]
+        }
+    }
+    return $fingers
+}
+
+# Metal1 bar over the gate contacts of one side, reaching a via1 at via_x when one is given
+proc gate_bar {name side {via_x ""}} {
+    global device
+    set y $device($name,$side)
+    set half [pad_half $device($name,l)]
+    set xs [side_fingers $name $side]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+    if {$via_x ne ""} {
+        set left [expr {min($left, $via_x - 0.16)}]
+        set right [expr {max($right, $via_x + 0.16)}]
+    }
+    rectangle metal1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    if {$via_x ne ""} {
+        via1 $via_x $y h v
+    }
+    return $y
+}
+
+# Two via landings of one net closer than 0.6 um are joined at full width on both metals,
+# which leaves no notch between them
+proc bridge {x y0 y1} {
+    if {abs($y1 - $y0) < 0.6} {
+        rectangle metal1 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
+        rectangle metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    }
+}
+
+# Via1 on a source or drain column, just inside the top or bottom of the diffusion
+proc column_via {name index end} {
+    set x [column $name $index]
+    set y [expr {$end eq "top" ? [top_edge $name] - 0.16 : [bottom_edge $name] + 0.16}]
+    via1 $x $y v v
+    return $y
 }
 
 # Floorplan
-# Bottom to top: guard ring, nb bus, N row (top edges aligned), ring channel, P row (bottom
-# edges aligned), pb bus, VDD rail on the n-tap, guard ring. Each stage is one column: the
-# inverter device on the channel side with its current source stacked behind it. The two
-# long floor devices stand upright left of the n-well, Mvi over Rdeg right of it.
+# Each stage is a column. Top down: VDD rail on the n-tap, the pull-up Mp, the ring channel,
+# then Mn with the load capacitor Mc beside it, the bars of m, VDD and vctrl, Mv with the
+# floor device Mf beside it, and the two resistors. Sources and drains are joined on metal2
+# verticals, and horizontal runs stay on metal1 between the rows.
 set tap_width 0.41
 set ring_metal 0.6
-set well_gap 0.3
 set well_enclosure 0.18
+# Bar to bar: half a bar, metal1 spacing and half a via landing
+set bar_gap [expr {0.115 + 0.14 + 0.13}]
 
-# Facing poly end caps of two devices end to end, 0.13 um each, 0.21 um apart (poly.2)
-set stack_gap 0.47
+set pull_up_finger [expr {$vco_pi_w / $vco_pi_nf}]
+set pull_down_finger [expr {$vco_ni_w / $vco_ni_nf}]
+set vi_finger [expr {$vco_vi_w / $vco_vi_nf}]
+set cap_finger [expr {$vco_cap_w / $vco_cap_nf}]
 
-set stage_l [expr {max($vco_ps_l, $vco_ns_l, $vco_inv_l)}]
-set mirror_l [expr {max($vco_pmir_l, $vco_nmir_l)}]
-set n_source_pad [gate_pad_offset $nfet [mos $vco_ns_w $vco_ns_l bottom]]
-set p_source_pad [gate_pad_offset $pfet [mos $vco_ps_w $vco_ps_l top]]
-set mirror_pad [gate_pad_offset $nfet [mos $vco_nmir_w $vco_nmir_l bottom]]
-set diode_pad [gate_pad_offset $pfet [mos $vco_pdiode_w $vco_pmir_l top]]
-set pn_pad [gate_pad_offset $pfet [mos $vco_pmir_w $vco_pmir_l top]]
-set n_ring_pad [row_pad $nfet top [list $vco_ni_w $vco_inv_l $vco_b1n_w $vco_buf_l $vco_b2n_w $vco_buf_l]]
-set p_ring_pad [row_pad $pfet bottom [list $vco_pi_w $vco_inv_l $vco_b1p_w $vco_buf_l $vco_b2p_w $vco_buf_l]]
-set n_buffer_width [expr {max($vco_b1n_w, $vco_b2n_w)}]
-set p_buffer_width [expr {max($vco_b1p_w, $vco_b2p_w)}]
+lassign [shape $pfet $pull_up_finger $vco_inv_l $vco_pi_nf both] p_pitch p_half p_top_row p_bottom_row
+lassign [shape $nfet $pull_down_finger $vco_inv_l $vco_ni_nf both] n_pitch n_half n_top_row n_bottom_row
+lassign [shape $nfet $cap_finger $vco_cap_l $vco_cap_nf top] c_pitch c_half c_top_row
+lassign [shape $nfet $vi_finger $vco_vi_l $vco_vi_nf bottom] v_pitch v_half v_top_row v_bottom_row
+lassign [shape $nfet $vco_floor_w $vco_floor_l 1 top] f_pitch f_half f_top_row
+set b1p_row [lindex [shape $pfet $vco_b1p_w $vco_buf_l 1 bottom] 3]
+set b2p_row [lindex [shape $pfet $vco_b2p_w $vco_buf_l 1 bottom] 3]
+set b1n_row [lindex [shape $nfet $vco_b1n_w $vco_buf_l 1 top] 2]
+set b2n_row [lindex [shape $nfet $vco_b2n_w $vco_buf_l 1 top] 2]
 
-# via1 on the guard ring clear of its mcon row
-set ring_via [expr {$ring_metal - 0.14}]
-set nb_bus [expr {$ring_metal + 0.14 + 0.13}]
-set n_top [on_grid [expr {$nb_bus + max($n_source_pad + $vco_ns_w + $stack_gap + $vco_ni_w, \
-    $mirror_pad + $vco_nmir_w, $n_buffer_width + 0.4)}]]
-set n_stack [expr {$n_top - $vco_ni_w - $stack_gap}]
+# Distance from a diffusion edge to its contact row
+set p_pad [expr {max(-$p_bottom_row - $pull_up_finger / 2.0, -$b1p_row - $vco_b1p_w / 2.0, \
+    -$b2p_row - $vco_b2p_w / 2.0)}]
+set p_top_pad [expr {$p_top_row - $pull_up_finger / 2.0}]
+set n_pad [expr {max($n_top_row - $pull_down_finger / 2.0, $b1n_row - $vco_b1n_w / 2.0, \
+    $b2n_row - $vco_b2n_w / 2.0)}]
+set n_bottom_pad [expr {-$n_bottom_row - $pull_down_finger / 2.0}]
+set c_pad [expr {$c_top_row - $cap_finger / 2.0}]
+set v_pad [expr {-$v_bottom_row - $vi_finger / 2.0}]
+set f_pad [expr {$f_top_row - $vco_floor_w / 2.0}]
+
+# Rows, bottom up. The resistors' heads keep 0.6 um from other poly.
+set rv_reach [resistor_reach $resistor [list l $vco_rdeg_l guard 0]]
+set rf_reach [resistor_reach $resistor [list l $vco_rfloor_l guard 0]]
+set reach [expr {max($rv_reach, $rf_reach)}]
+set resistor_y [on_grid [expr {$ring_metal + 0.5 + $reach}]]
+set v_bottom [on_grid [expr {$resistor_y + $reach + 0.6 + $v_pad + 0.165}]]
+set vctrl_y [expr {$v_bottom - $v_pad}]
+set v_top [expr {$v_bottom + $vi_finger}]
+set vdd_bar [expr {$v_top + $f_pad}]
+set m_bar [expr {$vdd_bar + $bar_gap}]
+set n_bottom [on_grid [expr {$m_bar + $bar_gap + $n_bottom_pad}]]
+set n_top [expr {$n_bottom + $pull_down_finger}]
+set n_pad_row [expr {$n_top + $n_pad}]
+set c_top [expr {$n_top + $n_top_row - $pull_down_finger / 2.0 - $c_pad}]
+set c_bottom [expr {$c_top - $cap_finger}]
+# p-tap under Mc, so that no nfet lies 15 um or more from a substrate tap (LU.2)
+set c_tap [expr {$c_bottom - 0.3 - 0.41}]
+set c_bar [expr {$c_tap + 0.205}]
 
 # Channel rows: nodes two stages apart lie side by side
 set track_order {2 4 1 3 5}
 set track_pitch 0.34
 set index 0
 foreach k $track_order {
-    set track($k) [expr {$n_top + $n_ring_pad + 0.13 + 0.27 + 0.07 + $index * $track_pitch}]
+    set track($k) [on_grid [expr {$n_pad_row + $bar_gap + $index * $track_pitch}]]
     incr index
 }
-set p_bottom [expr {$track([lindex $track_order end]) + 0.07 + 0.27 + 0.13 + $p_ring_pad}]
-set p_stack [expr {$p_bottom + $vco_pi_w + $stack_gap}]
-
-# Right column, top down under the pb bus: Mvi's gate contacts, Mvi, Rdeg. Rdeg's contact
-# heads reach 2.08 um past the ends of its body and its URPM 2.28 um; its heads keep
-# 0.48 um from Mvi's poly (poly.9).
-set vi_pad [gate_pad_offset $nfet [mos $vco_vi_w $vco_vi_l top]]
-set vi_drop [expr {0.13 + 0.14 + 0.13 + $vi_pad + $vco_vi_w / 2.0}]
-set rdeg_drop [expr {$vi_drop + $vco_vi_w / 2.0 + 0.13 + 0.48 + $vco_rdeg_l / 2.0 + 2.08}]
-set pb_bus [on_grid [expr {max($p_bottom + max($vco_pi_w + $stack_gap + $vco_ps_w + $p_source_pad, \
-    $vco_pmir_w + $pn_pad, $vco_pdiode_w + $diode_pad, $p_buffer_width + 0.4), \
-    $ring_metal + 0.3 + $rdeg_drop + $vco_rdeg_l / 2.0 + 2.28)}]]
-set vi_y [expr {$pb_bus - $vi_drop}]
-set rdeg_y [expr {$pb_bus - $rdeg_drop}]
-
-# Floor column: Mfl2 with its gate contacts on the left, Mfl1 beside it with them on the right
-set floor_half [half_length $vco_floor_l]
-set floor_pad [expr {[gate_pad_offset $nfet [mos $vco_floor_w $vco_floor_l bottom]] + $vco_floor_w / 2.0}]
-set floor_end [contact_offset $vco_floor_l]
-set x_fl2 [on_grid [expr {$ring_metal + 0.2 + $floor_pad + 0.115}]]
-set x_fl1 [on_grid [expr {$x_fl2 + $vco_floor_w + $stack_gap}]]
-set floor_y [on_grid [expr {$ring_metal + 0.3 + $floor_half}]]
-set floor_top [expr {$floor_y + $floor_half}]
-
-# Rail above whichever is taller, the P row or the floor column
-set rail_bottom [on_grid [expr {max($pb_bus + 0.27, $floor_top + 0.2)}]]
+set p_bottom [on_grid [expr {$track([lindex $track_order end]) + $bar_gap + $p_pad}]]
+set p_top [expr {$p_bottom + $pull_up_finger}]
+set rail_bottom [on_grid [expr {$p_top + $p_top_pad + 0.13 + 0.14}]]
 set rail_top [expr {$rail_bottom + 0.7}]
 set rail_via [expr {$rail_bottom + 0.53}]
 set ntap_bottom [expr {$rail_bottom + 0.03}]
 set ntap_top [expr {$ntap_bottom + 0.41}]
 set well_top [expr {$ntap_top + $well_enclosure}]
-
-# The n-well starts past Mfl1's gate contacts; its left tap column keeps 0.19 um from them (licon.14)
-set x_well_tap [on_grid [expr {$x_fl1 + $floor_pad + 0.085 + 0.19 + 0.205}]]
-set well_left [expr {$x_well_tap - 0.205 - $well_enclosure}]
-set x_pd [on_grid [expr {$x_well_tap + 0.205 + 0.27 + [half_length $vco_pmir_l]}]]
-set x_pn [expr {$x_pd + [device_pitch $vco_pmir_l $vco_pmir_l]}]
-set stage_pitch [device_pitch $stage_l $stage_l]
-set x_first [expr {$x_pn + [device_pitch $mirror_l $stage_l]}]
-set inverter_contact [contact_offset $vco_inv_l]
-
-# Stage order along the row, r5 next to the buffer. Each inverter input runs halfway between
-# its own output and the one to its left, so every hop spans two and a half stage pitches.
-set ring_order {2 4 1 3 5}
-set place 0
-foreach k $ring_order {
-    set x_stage($k) [expr {$x_first + $place * $stage_pitch}]
-    set x_output($k) [expr {$x_stage($k) + $inverter_contact}]
-    set x_input($k) [on_grid [expr {$x_output($k) - $stage_pitch / 2.0}]]
-    incr place
-}
-set x_last [expr {$x_first + 4 * $stage_pitch}]
-
-set buffer_contact [contact_offset $vco_buf_l]
-set x_b1 [expr {$x_last + [device_pitch $stage_l $vco_buf_l]}]
-set x_b2 [expr {$x_b1 + [device_pitch $vco_buf_l $vco_buf_l]}]
-set well_right [expr {$x_b2 + [half_length $vco_buf_l] + $well_enclosure}]
-set x_vi [on_grid [expr {$well_right + 0.34 + [half_length $vco_vi_l]}]]
-set vi_drain [expr {$x_vi - [contact_offset $vco_vi_l]}]
-set vi_source [expr {$x_vi + [contact_offset $vco_vi_l]}]
-
-set width [on_grid [expr {$vi_source + 0.115 + 0.14 + $ring_metal}]]
 set height [on_grid [expr {$rail_top + 0.2 + $ring_metal}]]
 
-# Guard ring, n-well and its taps
+# Columns, relative to the left side of a stage. Mp's first drain and Mn's middle column share
+# one output vertical; Mv starts under Mn's first source.
+set input_x 0.25
+set n_x [expr {$input_x + 0.35 + $n_half}]
+set out_x [expr {$n_x + (1 - $vco_ni_nf / 2.0) * $n_pitch}]
+set p_x [expr {$out_x - (1 - $vco_pi_nf / 2.0) * $p_pitch}]
+set c_x [expr {$n_x + $n_half + 0.5 + $c_half}]
+set v_x [expr {$n_x - $vco_ni_nf / 2.0 * $n_pitch + $vco_vi_nf / 2.0 * $v_pitch}]
+set f_x [expr {$v_x + $v_half + 0.4 + $f_half}]
+# Mc's ground drops to the ring right of the floor device's source
+set vss_x [expr {max($c_x + $vco_cap_nf / 2.0 * $c_pitch, $f_x + $f_half + 0.35)}]
+set stage_pitch [on_grid [expr {max($c_x + $c_half, $vss_x + 0.13) + 0.45}]]
+
+# Stage order along the row, r5 next to the buffer
+set ring_order {2 4 1 3 5}
+set left_stage [on_grid [expr {$ring_metal + 0.7}]]
+set place 0
+foreach k $ring_order {
+    set stage_x($k) [expr {$left_stage + $place * $stage_pitch}]
+    incr place
+}
+set feed_x [expr {$ring_metal + 0.35}]
+
+# Output buffer right of the last stage
+set buffer_l $vco_buf_l
+set x_b1 [on_grid [expr {$left_stage + 5 * $stage_pitch + 0.35 + [half_length $buffer_l]}]]
+set x_b2 [expr {$x_b1 + [device_pitch $buffer_l $buffer_l]}]
+set buffer_contact [contact_offset $buffer_l]
+set well_left [expr {$left_stage + $p_x - $p_half - 0.4}]
+set well_right [expr {$x_b2 + [half_length $buffer_l] + 0.4}]
+set width [on_grid [expr {$well_right + 0.5 + $ring_metal}]]
+
+# Guard ring, n-well and its tap under the rail
 tap_ring psd 0 0 $width $height $tap_width $ring_metal
-rectangle nwell $well_left [expr {$p_bottom - 0.5}] $well_right $well_top
+rectangle nwell $well_left [expr {$p_bottom - 0.4}] $well_right $well_top
 tap_stripe nsd [expr {$well_left + $well_enclosure}] [expr {$well_right - $well_enclosure}] $ntap_bottom
-# The tap on the rail may lie more than 15 um above the foot of the row (LU.3)
-tap_column nsd $x_well_tap [expr {$p_bottom - 0.5 + $well_enclosure}] $ntap_top
-tap_column nsd $x_b2 [expr {$p_bottom + $p_buffer_width + 0.27}] $ntap_top
-
-# Bias mirrors
-place_device Mpd $pfet $x_pd [expr {$p_bottom + $vco_pdiode_w / 2.0}] [mos $vco_pdiode_w $vco_pmir_l top]
-place_device Mpn $pfet $x_pn [expr {$p_bottom + $vco_pmir_w / 2.0}] [mos $vco_pmir_w $vco_pmir_l top]
-place_device Mnd $nfet $x_pn [expr {$n_top - $vco_nmir_w / 2.0}] [mos $vco_nmir_w $vco_nmir_l bottom]
-# Mpn and Mnd have their drains on the left, which keeps nb away from the first ring input
-bus_stub Mpd $x_pd $vco_pmir_l $pb_bus
-bus_stub Mpn $x_pn $vco_pmir_l $pb_bus
-bus_stub Mnd $x_pn $vco_nmir_l $nb_bus
-vdd_jumper [expr {$x_pd - [contact_offset $vco_pmir_l]}] [expr {$p_bottom + $vco_pdiode_w}]
-vdd_jumper [expr {$x_pn + [contact_offset $vco_pmir_l]}] [expr {$p_bottom + $vco_pmir_w}]
-vss_jumper [expr {$x_pn + [contact_offset $vco_nmir_l]}] [expr {$n_top - $vco_nmir_w}]
-
-set pn_drain [expr {$x_pn - [contact_offset $vco_pmir_l]}]
-set nd_drain [expr {$x_pn - [contact_offset $vco_nmir_l]}]
-set jog_y [expr {($n_top + $p_bottom) / 2.0}]
-via1 $pn_drain [expr {$p_bottom + 0.16}] v v
-via1 $nd_drain [expr {$n_top - 0.16}] v v
-vertical metal2 $pn_drain $jog_y [expr {$p_bottom + 0.16}] 0.14
-horizontal metal2 [expr {min($pn_drain, $nd_drain) - 0.07}] [expr {max($pn_drain, $nd_drain) + 0.07}] $jog_y 0.14
-vertical metal2 $nd_drain $nb_bus $jog_y 0.14
-via1 $nd_drain $nb_bus
-
-# V-to-I converter and floor current
-place_device Mvi $nfet $x_vi $vi_y [mos $vco_vi_w $vco_vi_l top]
-place_device Rdeg sky130_fd_pr__res_xhigh_po_0p35 $x_vi $rdeg_y [list l $vco_rdeg_l guard 0]
-place_device Mfl2 $nfet $x_fl2 $floor_y [mos $vco_floor_w $vco_floor_l bottom] 90
-place_device Mfl1 $nfet $x_fl1 $floor_y [mos $vco_floor_w $vco_floor_l bottom] 270
-
-# Drains of Mpd and Mvi up to the pb bus
-set pd_drain [expr {$x_pd + [contact_offset $vco_pmir_l]}]
-set pd_via [expr {$p_bottom + $vco_pdiode_w - 0.16}]
-set vi_via [expr {$vi_y + $vco_vi_w / 2.0 - 0.16}]
-foreach x [list $pd_drain $vi_drain] y [list $pd_via $vi_via] {
-    via1 $x $y v v
-    vertical metal2 $x $y $pb_bus 0.14
-    via1 $x $pb_bus
-}
-
-# vs down to Rdeg's upper contact head, the lower head out to the ring
-set rdeg_head [expr {$vco_rdeg_l / 2.0 + 1.0}]
-vertical metal1 $vi_source [expr {$rdeg_y + $rdeg_head - 0.13}] [expr {$vi_y - $vco_vi_w / 2.0 + 0.3}] 0.23
-horizontal metal1 [expr {$x_vi - 0.125}] [expr {$vi_source + 0.115}] [expr {$rdeg_y + $rdeg_head}] 0.26
-horizontal metal1 [expr {$x_vi - 0.125}] [expr {$width - $ring_metal + 0.1}] [expr {$rdeg_y - $rdeg_head}] 0.26
-gate_tab Mvi $x_vi $vco_vi_l $x_vi
-
-# Both floor gates up to the rail
-foreach x [list [expr {$x_fl2 - $floor_pad}] [expr {$x_fl1 + $floor_pad}]] {
-    vertical metal1 $x $floor_y [expr {$rail_bottom + 0.1}] 0.23
-}
-
-# fl across the upper ends, VSS from Mfl2's lower end to the ring, pb from Mfl1's to Mpd's drain
-rectangle metal1 [expr {$x_fl2 - $vco_floor_w / 2.0}] [expr {$floor_y + $floor_end - 0.115}] \
-    [expr {$x_fl1 + $vco_floor_w / 2.0}] [expr {$floor_y + $floor_end + 0.115}]
-vertical metal1 $x_fl2 [expr {$ring_metal - 0.1}] [expr {$floor_y - $floor_end}] 0.23
-set floor_via [expr {$floor_y - $floor_end}]
-set pb_link [expr {$p_bottom + $vco_pdiode_w / 2.0}]
-via1 $x_fl1 $floor_via h v
-vertical metal2 $x_fl1 $floor_via [expr {$pb_link + 0.07}] 0.14
-horizontal metal2 [expr {$x_fl1 - 0.07}] $pd_drain $pb_link 0.14
-via1 $pd_drain $pb_link v h
 
 # Ring stages
-# Source left and drain right on the inverters, the other way round on their current
-# sources, so that p and n close within the column and the output faces the buffer.
 for {set k 1} {$k <= 5} {incr k} {
-    set x $x_stage($k)
+    set x0 $stage_x($k)
     set input [expr {$k == 1 ? 5 : $k - 1}]
-    place_device Mpi$k $pfet $x [expr {$p_bottom + $vco_pi_w / 2.0}] [mos $vco_pi_w $vco_inv_l bottom]
-    place_device Mps$k $pfet $x [expr {$p_stack + $vco_ps_w / 2.0}] [mos $vco_ps_w $vco_ps_l top]
-    place_device Mni$k $nfet $x [expr {$n_top - $vco_ni_w / 2.0}] [mos $vco_ni_w $vco_inv_l top]
-    place_device Mns$k $nfet $x [expr {$n_stack - $vco_ns_w / 2.0}] [mos $vco_ns_w $vco_ns_l bottom]
-    bus_stub Mps$k $x $vco_ps_l $pb_bus
-    bus_stub Mns$k $x $vco_ns_l $nb_bus
-    vdd_jumper [expr {$x + [contact_offset $vco_ps_l]}] [expr {$p_stack + $vco_ps_w}]
-    vss_jumper [expr {$x + [contact_offset $vco_ns_l]}] [expr {$n_stack - $vco_ns_w}]
+    set gate_x [expr {$x0 + $input_x}]
 
-    # current sources to inverter
-    rectangle metal1 [expr {$x - [contact_offset $vco_ps_l] - 0.115}] [expr {$p_bottom + $vco_pi_w - 0.2}] \
-        [expr {$x - $inverter_contact + 0.115}] [expr {$p_stack + 0.2}]
-    rectangle metal1 [expr {$x - [contact_offset $vco_ns_l] - 0.115}] [expr {$n_stack - 0.2}] \
-        [expr {$x - $inverter_contact + 0.115}] [expr {$n_top - $vco_ni_w + 0.2}]
+    place_mos Mp$k $pfet [expr {$x0 + $p_x}] [expr {$p_bottom + $pull_up_finger / 2.0}] \
+        $pull_up_finger $vco_inv_l $vco_pi_nf both
+    place_mos Mn$k $nfet [expr {$x0 + $n_x}] [expr {$n_top - $pull_down_finger / 2.0}] \
+        $pull_down_finger $vco_inv_l $vco_ni_nf both
+    place_mos Mc$k $nfet [expr {$x0 + $c_x}] [expr {$c_top - $cap_finger / 2.0}] \
+        $cap_finger $vco_cap_l $vco_cap_nf top
+    place_mos Mv$k $nfet [expr {$x0 + $v_x}] [expr {$v_bottom + $vi_finger / 2.0}] \
+        $vi_finger $vco_vi_l $vco_vi_nf bottom
+    place_mos Mf$k $nfet [expr {$x0 + $f_x}] [expr {$v_top - $vco_floor_w / 2.0}] \
+        $vco_floor_w $vco_floor_l 1 top
+    set rv_x [column Mv$k [expr {2 * round($vco_vi_nf / 4.0)}]]
+    set rf_x [column Mf$k 1]
+    place_device Rv$k $resistor $rv_x $resistor_y [list l $vco_rdeg_l guard 0]
+    place_device Rf$k $resistor $rf_x $resistor_y [list l $vco_rfloor_l guard 0]
 
-    # inverter input and output
-    gate_tab Mpi$k $x $vco_inv_l $x_input($k)
-    gate_tab Mni$k $x $vco_inv_l $x_input($k)
-    vertical metal2 $x_input($k) $gate_pad(Mni$k) $gate_pad(Mpi$k) 0.14
-    via1 $x_input($k) $track($input)
-    via1 $x_output($k) [expr {$p_bottom + 0.16}] v v
-    via1 $x_output($k) [expr {$n_top - 0.16}] v v
-    vertical metal2 $x_output($k) [expr {$n_top - 0.16}] [expr {$p_bottom + 0.16}] 0.14
-    via1 $x_output($k) $track($k)
+    # input: both gate rows of Mp and Mn on one vertical
+    set top_y [gate_bar Mp$k top $gate_x]
+    set bottom_y [gate_bar Mn$k bottom $gate_x]
+    gate_bar Mp$k bottom $gate_x
+    gate_bar Mn$k top $gate_x
+    vertical metal2 $gate_x $bottom_y $top_y 0.14
+    via1 $gate_x $track($input)
+    bridge $gate_x $track($input) $device(Mn$k,top)
+    bridge $gate_x $track($input) $device(Mp$k,bottom)
+
+    # Mp: sources up to the rail, drains down to the ring track
+    for {set j 0} {$j <= $vco_pi_nf} {incr j} {
+        set x [column Mp$k $j]
+        if {$j % 2 == 0} {
+            set y [column_via Mp$k $j top]
+            vertical metal2 $x $y $rail_via 0.14
+            via1 $x $rail_via h v
+        } elseif {$j == 1} {
+            set y [column_via Mp$k $j bottom]
+            set n_y [column_via Mn$k 1 top]
+            vertical metal2 $x $n_y $y 0.14
+            via1 $x $track($k)
+            bridge $x $track($k) $n_y
+            bridge $x $track($k) $y
+        } else {
+            set y [column_via Mp$k $j bottom]
+            vertical metal2 $x $track($k) $y 0.14
+            via1 $x $track($k)
+            bridge $x $track($k) $y
+        }
+    }
+
+    for {set j 3} {$j <= $vco_ni_nf} {incr j 2} {
+        set y [column_via Mn$k $j top]
+        vertical metal2 [column Mn$k $j] $y $track($k) 0.14
+        via1 [column Mn$k $j] $track($k)
+        bridge [column Mn$k $j] $track($k) $y
+    }
+
+    # Mc: gate up to the ring track, sources and drains down to a bar and on to the ring
+    set cap_gate [lindex [side_fingers Mc$k top] 0]
+    set y [gate_bar Mc$k top]
+    via1 $cap_gate $y h v
+    vertical metal2 $cap_gate $y $track($k) 0.14
+    via1 $cap_gate $track($k)
+    bridge $cap_gate $track($k) $y
+    for {set j 0} {$j <= $vco_cap_nf} {incr j} {
+        vertical metal1 [column Mc$k $j] [expr {$c_bar - 0.13}] [expr {$c_bottom + 0.1}] 0.23
+    }
+    set cap_vss [expr {$x0 + $vss_x}]
+    tap_stripe psd [expr {[column Mc$k 0] - 0.205}] [expr {$cap_vss + 0.205}] $c_tap
+    horizontal metal1 [expr {[column Mc$k 0] - 0.205}] [expr {$cap_vss + 0.205}] $c_bar 0.26
+    via1 $cap_vss $c_bar h v
+    vertical metal2 $cap_vss [expr {$ring_metal - 0.14}] $c_bar 0.14
+    via1 $cap_vss [expr {$ring_metal - 0.14}] h v
+
+    # m: Mn sources, Mv drains and Mf drain
+    set bar_left [column Mn$k 0]
+    set bar_right [column Mf$k 0]
+    for {set j 0} {$j <= $vco_ni_nf} {incr j} {
+        if {$j % 2 == 0} {
+            set x [column Mn$k $j]
+            set y [column_via Mn$k $j bottom]
+            vertical metal2 $x $m_bar $y 0.14
+            via1 $x $m_bar h v
+        }
+    }
+    # Mv's drains take the inner columns, which keeps the junction on m small
+    set head [expr {$resistor_y + $rv_reach - 0.3}]
+    for {set j 0} {$j <= $vco_vi_nf} {incr j} {
+        set x [column Mv$k $j]
+        if {$j % 2 == 1} {
+            set y [column_via Mv$k $j top]
+            vertical metal2 $x $y $m_bar 0.14
+            via1 $x $m_bar h v
+        } else {
+            # s: sources down to the degeneration resistor
+            set y [column_via Mv$k $j bottom]
+            vertical metal2 $x $head $y 0.14
+        }
+    }
+    horizontal metal2 [expr {[column Mv$k 0] - 0.13}] [expr {[column Mv$k $vco_vi_nf] + 0.13}] $head 0.26
+    via1 $rv_x $head v v
+    set y [column_via Mf$k 0 top]
+    vertical metal2 [column Mf$k 0] $y $m_bar 0.14
+    via1 [column Mf$k 0] $m_bar h v
+    horizontal metal1 [expr {$bar_left - 0.16}] [expr {$bar_right + 0.16}] $m_bar 0.26
+
+    # f: floor source down to its resistor
+    set y [column_via Mf$k 1 bottom]
+    set head [expr {$resistor_y + $rf_reach - 0.3}]
+    vertical metal2 $rf_x $head $y 0.14
+    via1 $rf_x $head v v
+
+    # resistor feet to the ring
+    foreach x [list $rv_x $rf_x] reach [list $rv_reach $rf_reach] {
+        vertical metal1 $x [expr {$ring_metal - 0.1}] [expr {$resistor_y - $reach + 0.3}] 0.23
+    }
+
+    gate_bar Mf$k top
+    gate_bar Mv$k bottom
+}
+
+# Floor gates and vctrl: bars across every stage, fed from the left side
+set last $stage_x([lindex $ring_order end])
+set vdd_end [expr {[lindex [side_fingers Mf[lindex $ring_order end] top] end] + [pad_half $vco_floor_l]}]
+set vctrl_end [expr {[lindex [side_fingers Mv[lindex $ring_order end] bottom] end] + [pad_half $vco_vi_l]}]
+horizontal metal1 [expr {$feed_x - 0.16}] $vdd_end $vdd_bar 0.23
+horizontal metal1 [expr {$feed_x - 0.16}] $vctrl_end $vctrl_y 0.23
+via1 $feed_x $vdd_bar h v
+via1 $feed_x $rail_via h v
+vertical metal2 $feed_x $vdd_bar $rail_via 0.14
+via1 $feed_x $vctrl_y h v
+
+# Ring tracks. The natural run of a node goes from its own stage's outputs to the next
+# stage's input; each run is lengthened to the longest so that every node carries the same
+# metal. Runs whose next stage lies to the left grow to the right, and the others to the left.
+for {set k 1} {$k <= 5} {incr k} {
+    set next [expr {$k % 5 + 1}]
+    set outputs [list [column Mp$k 1] [lindex [side_fingers Mc$k top] 0]]
+    for {set j 3} {$j <= $vco_pi_nf} {incr j 2} {
+        lappend outputs [column Mp$k $j]
+    }
+    for {set j 3} {$j <= $vco_ni_nf} {incr j 2} {
+        lappend outputs [column Mn$k $j]
+    }
+    set inputs [list [expr {$stage_x($next) + $input_x}]]
+    if {$k == 5} {
+        lappend inputs [expr {$x_b1 - $buffer_contact}]
+    }
+    set xs [concat $outputs $inputs]
+    set run_left($k) [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set run_right($k) [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    set leftward($k) [expr {$stage_x($next) < $stage_x($k)}]
+}
+set longest 0
+for {set k 1} {$k <= 5} {incr k} {
+    set longest [expr {max($longest, $run_right($k) - $run_left($k))}]
+}
+for {set k 1} {$k <= 5} {incr k} {
+    if {$leftward($k)} {
+        set run_right($k) [expr {$run_left($k) + $longest}]
+    } else {
+        set run_left($k) [expr {$run_right($k) - $longest}]
+    }
+    horizontal metal1 $run_left($k) $run_right($k) $track($k) 0.14
+    net_label r$k metal1 $run_left($k) [expr {$track($k) - 0.07}] [expr {$run_left($k) + 0.26}] \
+        [expr {$track($k) + 0.07}]
 }
 
 # Output buffer
 foreach stage {1 2} x [list $x_b1 $x_b2] pw [list $vco_b1p_w $vco_b2p_w] nw [list $vco_b1n_w $vco_b2n_w] {
-    place_device Mb${stage}p $pfet $x [expr {$p_bottom + $pw / 2.0}] [mos $pw $vco_buf_l bottom]
-    place_device Mb${stage}n $nfet $x [expr {$n_top - $nw / 2.0}] [mos $nw $vco_buf_l top]
-    set buffer_gate($stage) [expr {$x - $buffer_contact}]
-    set buffer_drain($stage) [expr {$x + $buffer_contact}]
-    vdd_jumper [expr {$x - $buffer_contact}] [expr {$p_bottom + $pw}]
-    vss_strap [expr {$x - $buffer_contact}] [expr {$n_top - $nw}]
-    gate_tab Mb${stage}p $x $vco_buf_l $buffer_gate($stage)
-    gate_tab Mb${stage}n $x $vco_buf_l $buffer_gate($stage)
-    via1 $buffer_drain($stage) [expr {$p_bottom + 0.16}] v v
-    via1 $buffer_drain($stage) [expr {$n_top - 0.16}] v v
-    vertical metal2 $buffer_drain($stage) [expr {$n_top - 0.16}] [expr {$p_bottom + 0.16}] 0.14
+    place_mos Mb${stage}p $pfet $x [expr {$p_bottom + $pw / 2.0}] $pw $buffer_l 1 bottom
+    place_mos Mb${stage}n $nfet $x [expr {$n_top - $nw / 2.0}] $nw $buffer_l 1 top
+    set buffer_gate($stage) [column Mb${stage}p 0]
+    set buffer_drain($stage) [column Mb${stage}p 1]
+    set y [column_via Mb${stage}p 0 top]
+    vertical metal2 $buffer_gate($stage) $y $rail_via 0.14
+    via1 $buffer_gate($stage) $rail_via h v
+    vertical metal1 $buffer_gate($stage) [expr {$ring_metal - 0.1}] [expr {[bottom_edge Mb${stage}n] + 0.1}] 0.23
+    set p_y [gate_bar Mb${stage}p bottom $buffer_gate($stage)]
+    set n_y [gate_bar Mb${stage}n top $buffer_gate($stage)]
+    vertical metal2 $buffer_gate($stage) $n_y $p_y 0.14
+    set p_y [column_via Mb${stage}p 1 bottom]
+    set n_y [column_via Mb${stage}n 1 top]
+    vertical metal2 $buffer_drain($stage) $n_y $p_y 0.14
 }
-
-# The first stage taps r5 on the last ring output, so r5 gets no vertical of its own
-foreach name {Mb1p Mb1n} {
-    horizontal metal2 $x_output(5) $buffer_gate(1) $gate_pad($name) 0.14
-}
-vertical metal2 $buffer_gate(2) $gate_pad(Mb2n) $gate_pad(Mb2p) 0.14
-horizontal metal2 $buffer_drain(1) $buffer_gate(2) $track(3) 0.26
-
-# Ring tracks
-for {set k 1} {$k <= 5} {incr k} {
-    set next [expr {$k % 5 + 1}]
-    set start [expr {min($x_output($k), $x_input($next)) - 0.16}]
-    horizontal metal1 $start [expr {max($x_output($k), $x_input($next)) + 0.16}] $track($k) 0.14
-    net_label r$k metal1 $start [expr {$track($k) - 0.07}] [expr {$start + 0.26}] [expr {$track($k) + 0.07}]
-}
-
-# Bias buses
-horizontal metal1 [expr {$x_pd - [pad_half $vco_pmir_l]}] [expr {$vi_drain + 0.16}] $pb_bus 0.26
-horizontal metal1 [expr {$nd_drain - 0.16}] [expr {$x_last + [pad_half $vco_ns_l]}] $nb_bus 0.26
-net_label pb metal1 [expr {$x_pd - 0.13}] [expr {$pb_bus - 0.13}] [expr {$x_pd + 0.13}] [expr {$pb_bus + 0.13}]
-net_label nb metal1 [expr {$x_pn - 0.13}] [expr {$nb_bus - 0.13}] [expr {$x_pn + 0.13}] [expr {$nb_bus + 0.13}]
+via1 $buffer_gate(1) $track(5)
+bridge $buffer_gate(1) $track(5) $device(Mb1p,bottom)
+horizontal metal2 $buffer_drain(1) $buffer_gate(2) $track(1) 0.26
+net_label b1 metal2 $buffer_drain(1) [expr {$track(1) - 0.13}] $buffer_gate(2) [expr {$track(1) + 0.13}]
 
 # Ports
 pin VDD metal1 [expr {$ring_metal + 0.2}] $rail_bottom [expr {$width - $ring_metal - 0.2}] $rail_top inout power
 pin VSS metal1 0 0 $width $ring_metal inout ground
-pin vctrl metal2 [expr {$x_vi - 0.07}] $gate_pad(Mvi) [expr {$x_vi + 0.07}] $height input signal
+pin vctrl metal2 0 [expr {$vctrl_y - 0.13}] [expr {$feed_x + 0.13}] [expr {$vctrl_y + 0.13}] input signal
 pin out metal2 [expr {$buffer_drain(2) - 0.13}] [expr {$track(3) - 0.13}] $width [expr {$track(3) + 0.13}] output signal
+
+puts "vco: $width um x $height um, stage pitch $stage_pitch um"
 
 # Output
 select top cell
@@ -313,8 +433,8 @@ gds write build/gds/vco.gds
 lef write build/lef/vco.lef
 
 # Magic DRC, full rules
-# After the output on purpose: once the checker has run, gds write drops Rdeg's URPM
-# layer and the resistor extracts as a generic poly resistor.
+# After the output on purpose: once the checker has run, gds write drops the resistors'
+# implant layers and they extract as generic poly resistors.
 drc style drc(full)
 drc on
 drc check
