@@ -12,6 +12,7 @@ netlist behind it.
 
    mach-skew characterise                       # every table, 4 ngspice runs at a time
    mach-skew characterise --only vco --jobs 2   # the two tuning tables only
+   mach-skew characterise --only vconoise       # the VCO's noise at the lock points
    make data                                    # extracts the VCO first, then all tables
 
 .. list-table:: Options
@@ -21,8 +22,8 @@ netlist behind it.
      - Meaning
      - Default
    * - ``--only``
-     - comma-separated kinds out of mos, noise, mismatch, passives, vco
-     - all five
+     - comma-separated kinds out of mos, noise, mismatch, passives, vco, vconoise
+     - all six
    * - ``--jobs``
      - ngspice runs at a time, each in a run folder of its own
      - 4
@@ -67,14 +68,20 @@ The tables
    * - ``vco_tuning_schematic.csv``, ``vco_tuning_extracted.csv``
      - frequency and supply current against control voltage at the five corners
      - transients of ``build/netlist/vco.spice`` and ``build/extracted/vco.spice``
+   * - ``vco_noise.csv``
+     - the VCO's control-path noise referred to vctrl and the ring stage's excess over the phase-noise bound,
+       at the five corners
+     - ``.noise`` of decks built from the VCO sizes in ``design/pll_params.tcl``, at each corner's lock point
 
 Devices
 ~~~~~~~
 
 Every device is 2 µm wide with L of 0.15, 0.5, 1, 2 and 4 µm, at tt, ss and ff
-and at −40, 27 and 125 °C. Drain-source voltages are 0.1, 0.45, 0.9, 1.35 and
-1.8 V, and the gate is swept from 0 to 1.8 V in 25 mV steps. One deck holds all
-25 length and drain combinations of a process and temperature, each device with
+and at −40, 27 and 125 °C. Drain-source voltages are 0.1, 0.2, 0.3, 0.45, 0.9,
+1.35 and 1.8 V, and the gate is swept from 0 to 1.8 V in 25 mV steps. The steps
+near the bottom are there for the pump's DN sink, which sits at about 0.2 V
+behind its cascode. One deck holds all 35 length and drain combinations of a
+process and temperature, each device with
 its own drain source, so a table takes nine runs. The pfet's source and bulk sit
 at 1.8 V and every voltage and current in its table is a magnitude. gm and gds
 are the model's own operating-point values (``@m.xm0.msky130_fd_pr__nfet_01v8[gm]``),
@@ -185,6 +192,138 @@ The schematic netlist has no wiring capacitance and runs at about twice the
 frequency of the extracted one (1085 against 492 MHz at tt with the control at
 1.8 V). The loop must therefore read the extracted table.
 
+VCO noise
+~~~~~~~~~
+
+The loop needs two noise figures of the VCO at every corner, and the
+``vconoise`` kind measures both at the corner's own temperature. The decks are
+written from the VCO sizes in ``design/pll_params.tcl`` (its ``set NAME VALUE``
+lines, where a missing or garbled name stops the kind with one line) and the
+kit's models under signoff's corner header. Each stage of the VCO has a pfet
+pull-up ``Mp`` and an nfet switch ``Mn`` over two branches to ground: the
+V-to-I device ``Mv``, driven by vctrl, with ``Rv`` in its source, and the floor
+device ``Mf``, its gate at VDD, with ``Rf``. There is no shared bias node.
+
+vctrl sits at the corner's lock point, the control voltage at which the
+extracted tuning table reaches f_ref × divide = 200 MHz, found by the same
+parabola as the loop uses. A corner that the tuning table lacks, or whose curve
+never reaches 200 MHz, stops the kind before any run. When ``vco`` and
+``vconoise`` run together, the tuning table that the first writes is the one
+that the second reads.
+
+The control-path deck holds the pull-down branches of all five stages in
+parallel, each ``Mn`` with its gate at VDD. Their common drain is held at VDD/2
+by a source whose current an H element of 1 Ω turns into a voltage, as in the
+device noise decks. ``.noise`` referred to the vctrl source then gives the
+input-referred density, which the table gives as the resistance of the same
+thermal noise, R = v²/(4kT). ``control_ohm`` is taken at 1 MHz, where the loop
+is most sensitive, and the 10 kHz and 100 MHz figures are kept beside it.
+``control_g_s`` is dI/dvctrl, the ratio of output to input noise at 1 MHz. Note
+that this counts the noise of every stage's devices as if it acted all the
+time. A stage's pull-down sets the ring's timing only while that stage
+switches, and its noise is then already part of the ring stage's figure below,
+so the table overstates the control path.
+
+The ring-stage deck is one stage with its input at VDD, so the pull-up is off
+and the pull-down on, and its output held at VDD/2 by the same sensing source
+(the MOS capacitor ``Mc`` sits on that output). It gives the pull-down current
+I_n and its noise density S_n at 10 MHz. A ring whose falling (starved)
+transitions take the whole period has a white FM of a = f0² S_n / (2 I_n²),
+against the bound a = 7.33 kT f0² / P. With f0 = 200 MHz and P the tuning
+table's supply current at the lock point times VDD,
+
+.. math::
+
+   \text{ring\_excess\_db} = 10 \log_{10} \frac{S_n P}{2 I_n^2 \cdot 7.33\, kT}
+
+``stage_ua``, ``stage_a2_per_hz``, ``supply_ua`` and ``power_uw`` hold the
+inputs of that ratio. The model is a simple one, and a measured excess may come
+out below 0 dB. The loop takes it as it stands.
+
+The committed table comes from ``mach-skew characterise --only vconoise`` on
+the redrawn VCO's sizes as ``design/pll_params.tcl`` held them at the time of
+the run (``Mv`` 32/0.5 µm in 4 fingers over ``Rv`` of 3.2 µm, ``Mf`` 3/2 µm over
+``Rf`` of 0.8 µm, ``Mn`` 12/0.15 µm in 2 fingers) and the first VCO's extracted
+tuning table, which is the one at hand. Its supply current therefore belongs
+to another ring: the first VCO draws 50 to 63 µA at its lock point, while one
+pull-down of the redrawn stage alone carries 140 to 197 µA. The ring excess
+below is low for that reason, and the table must be made again once the
+redrawn VCO's extracted tuning table exists. ``tests/test_characterise.py``
+reruns the tt control-path deck against the committed row, so a table that no
+longer matches the parameter file fails there.
+
+.. list-table:: ``data/vco_noise.csv`` as committed
+   :header-rows: 1
+
+   * - Corner
+     - vctrl (V)
+     - control_ohm at 1 MHz (kΩ)
+     - at 10 kHz (kΩ)
+     - at 100 MHz (kΩ)
+     - g (mS)
+     - I_n (µA)
+     - S_n (A²/Hz)
+     - P (µW)
+     - ring excess (dB)
+   * - tt
+     - 0.868
+     - 9.79
+     - 287
+     - 4.03
+     - 0.778
+     - 166.4
+     - 9.51e-24
+     - 91.3
+     - −2.87
+   * - ss_cold
+     - 1.017
+     - 11.88
+     - 384
+     - 4.14
+     - 0.779
+     - 189.9
+     - 7.96e-24
+     - 90.8
+     - −3.72
+   * - ss_hot
+     - 0.903
+     - 8.35
+     - 193
+     - 4.54
+     - 0.678
+     - 139.7
+     - 1.01e-23
+     - 94.8
+     - −2.17
+   * - ff_cold
+     - 0.825
+     - 12.51
+     - 422
+     - 3.97
+     - 0.874
+     - 197.0
+     - 9.90e-24
+     - 90.5
+     - −3.10
+   * - ff_hot
+     - 0.811
+     - 7.44
+     - 180
+     - 3.86
+     - 0.804
+     - 151.9
+     - 1.23e-23
+     - 113.4
+     - −1.26
+
+The control path is not white at 1 MHz. Its density still falls as about
+f^−0.85 there, close to the kit's flicker slope, and the 1 MHz figure is 1.8 to
+3.2 times the floor at 100 MHz. At tt the ``.noise`` contributions of one stage
+at 1 MHz put the flicker noise of ``Mv`` at 3.7 times its channel noise, and
+that of ``Mf`` at 2.5 times, and ``Mf``'s flicker noise is the largest single
+part. The flicker noise falls with the gate area of ``Mv`` and ``Mf``.
+
+
 Second opinions
 ---------------
 
@@ -223,17 +362,44 @@ vco bench.
      - 2.645 fF, ``baseline_results.txt``
      - 2.606 fF
      - the area and perimeter terms leave out the kit's small corner term; held to 2 %
+   * - VCO control path at tt, white floor (100 MHz)
+     - 3923 Ω, by hand from the deck's own operating point
+     - 4030 Ω
+     - +2.7 %, held to 15 % by the test; see below
+   * - VCO control path at tt, g
+     - 0.793 mS, by hand
+     - 0.778 mS
+     - −1.9 %, held to 5 %
    * - extracted VCO at ss_hot, 0.4 V and 1.4 V
      - 42.866 and 404.232 MHz, signoff's vco bench (``build/signoff/pll.sim.vco/spec/values.csv``)
      - 42.872 and 404.232 MHz
      - the same deck and edge rules, but the bench runs 400 ns at 0.4 V and the table 120 ns, then longer
 
+The hand calculation of the control path takes gm, gmbs, gds and Id of ``Mv``
+and ``Mf`` from the operating point of the tt deck, Rv and Rf from the sheet and
+end resistance in ``passives.csv`` (4147 Ω for 3.2 µm and 1759 Ω for 0.8 µm),
+and γ from ``gamma_1ghz`` of ``mos_noise_nfet_01v8.csv`` at each device's gm/Id
+(1.68 for ``Mv`` at 18.6 V⁻¹, 2.86 for ``Mf`` at 1.45 V⁻¹). With the drain at AC ground, the source of a
+degenerated branch follows through gm + gmbs + gds, so each branch gives
+
+.. math::
+
+   \overline{i^2} = 4kT\,\frac{\gamma g_m + (g_m + g_{mbs} + g_{ds})^2 R}{(1 + (g_m + g_{mbs} + g_{ds}) R)^2},
+   \qquad g = \frac{g_m}{1 + (g_m + g_{mbs} + g_{ds}) R}
+
+and R_eq = (i_v² + i_f²) / (4kT g_v²) / 5 for five stages. With gm alone in
+the degeneration the figure is 3225 Ω, 20 % under the deck, mostly because the
+body effect of ``Mv`` adds a fifth to its degeneration. The hand calculation
+counts channel and resistor noise only, so it is held against the 100 MHz
+figure. At 1 MHz the deck gives 9.79 kΩ, most of it flicker noise.
+
 Run cost
 --------
 
 The committed tables come from one run of ``mach-skew characterise`` with four
-jobs on the 8-core machine at hand, in 10 min 54 s of wall time. The CPU column
-counts the ngspice processes only.
+jobs on the 8-core machine at hand, in 10 min 54 s of wall time, and the VCO
+noise table from a later run of its own kind. The CPU column counts the ngspice
+processes only.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +428,10 @@ counts the ngspice processes only.
      - 310 points
      - 1977
      - 513
+   * - vconoise
+     - 10
+     - 4
+     - 2
 
 A device deck spends about 6 s of its CPU loading its ``.lib`` section, while
 signoff's corner header, which includes the same files one by one, loads in

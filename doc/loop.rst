@@ -26,9 +26,11 @@ It reads the ``[loop]`` and ``[noise]`` tables of the converter file, the
 corners and the limits of the lock_time, static_phase_error, vco_low,
 vco_high and reference_spur rows from ``signoff/pll.limits.toml``, and the
 tables of ``data/`` that ``mach-skew characterise`` writes
-(``doc/characterise.rst``). A missing or garbled table, a corner that a table
-lacks, or a tuning curve that never reaches 200 MHz stops the tool with a
-one-line message and exit status 2. Misses of the design are not errors. They
+(``doc/characterise.rst``). Among them, ``data/vco_noise.csv`` (option
+``--vco-noise``, also taken by ``mach-skew size`` and ``mach-skew design``)
+gives the VCO's measured noise at each corner. A missing or garbled table, a
+corner that a table lacks, or a tuning curve that never reaches 200 MHz stops
+the tool with a one-line message and exit status 2. Misses of the design are not errors. They
 are printed as MISSED in the verdict table, and the command exits 0.
 
 .. list-table:: The loop's own choices in design/converter.toml
@@ -73,9 +75,6 @@ are printed as MISSED in the verdict table, and the command exits 0.
    * - [noise] resistor_ps, control_path_ps, ring_ps, pump_ps
      - shares of the random jitter, rms at each corner's temperature
      - 3, 3, 4, 1
-   * - [noise] ring_excess_db
-     - ring phase noise above the bound 7.33 kT/P (f0/Δf)²
-     - 3
    * - [noise] pump_gm_over_id, pump_mirror_l_um
      - pump mirrors, for their channel noise
      - 10, 1.0
@@ -160,12 +159,12 @@ closed loop, at each corner's own temperature:
    * - VCO control path, 4kT R_eq at vctrl
      - 3 ps
      - K_vco / s / (1 + G)
-     - the largest R_eq that keeps the share
+     - the largest R_eq that keeps the share, beside the measured R_eq
    * - ring, white FM with L(Δf) = a/Δf²
      - 4 ps
      - phase spectrum 2a/f², times \|1/(1 + G)\|²
-     - the jitter at the VCO's own power, the ceiling on ph0 period jitter at
-       its tightest corner, and the ring power that it needs
+     - the jitter at the VCO's own power and measured excess, the ceiling on
+       ph0 period jitter at its tightest corner, and the ring power that it needs
    * - pump, channel noise during the reset pulse
      - 1 ps
      - (2πN / I_cp) G / (1 + G)
@@ -173,13 +172,20 @@ closed loop, at each corner's own temperature:
 
 The ring's phase noise for its power is at best 7.33 kT/P (f0/Δf)²
 (Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring
-oscillators"). The tool assumes the ring comes within ring_excess_db of that
-bound. The drawn stage's own excess is to come from a .noise run of the stage
-in the sizing step (``mach-skew:tool:ring_excess``). The 3 dB may be
-optimistic. The bound takes the long-channel γ of 2/3, while the kit's
-channel noise reads about 2.1 at 1 GHz even for a 4 µm nfet
-(``doc/characterise.rst``). That alone is 4.9 dB, before the starving
-devices add their own noise, and the ring's power grows in proportion.
+oscillators"). How far the drawn ring sits above that bound is measured at
+each corner by a ``.noise`` run of one stage (``ring_excess_db`` in
+``data/vco_noise.csv``), and the tool takes each corner's own excess for the
+ring's jitter at the VCO's power and for the power that the share needs.
+
+The control path's noise referred to vctrl is measured as well
+(``control_ohm``, the resistance of the same thermal noise at 1 MHz), and each
+corner gets a verdict ``control path`` that holds it against that corner's
+ceiling. The figure is a spot density at 1 MHz, while the kit's flicker noise
+still makes it fall as about f^−0.84 there. The loop is most sensitive near
+its crossover, so the spot figure is a fair stand-in. For the what-if loop
+below, a one-off integral over a spectrum fitted to the 10 kHz, 1 MHz and
+100 MHz figures (a white floor and a 1/f^0.84 part) gave jitter within 10 % of
+the spot figure's at every corner. That integral is not part of the tool.
 
 A white-FM VCO has a period jitter of √(a/f0³), and ph0's period is four VCO
 periods, so its period jitter is twice that. The period-jitter ceiling is taken at the corner where
@@ -454,3 +460,70 @@ time stays the tightest row even then. Centring the crossover on f_ref / 12
 ff_hot at 1.257 MHz, outside the window (the same run with
 crossover_divisor = 12). The crossover is therefore centred on 1.0 MHz, the
 window's geometric centre.
+
+The VCO's measured noise
+------------------------
+
+``data/vco_noise.csv`` was made with ``mach-skew characterise --only
+vconoise`` from the redrawn VCO's sizes in ``design/pll_params.tcl`` and the
+first VCO's extracted tuning table, the only one at hand
+(``doc/characterise.rst``). ``mach-skew loop design/converter.toml`` then read
+it, on commit 7d18a35 with the uncommitted ``[loop]`` and ``[noise]`` values of
+``design/converter.toml`` at the time of the run (bias diode and pump mirrors
+at L = 2 µm, pump gm/Id of 13). The "what-if" column is the same command with
+``--tuning tests/cases/loop/target_vco_tuning.csv``. Its ring figures are left
+out, because that table's supply column is made up.
+
+.. list-table:: Control path and ring at each corner
+   :header-rows: 1
+
+   * - Corner
+     - control path at 1 MHz (kΩ)
+     - ceiling, first VCO (kΩ)
+     - ceiling, what-if VCO (kΩ)
+     - ring excess (dB)
+     - ring at the VCO's power, first VCO (ps)
+   * - tt
+     - 9.79
+     - 1.51
+     - 8.80
+     - −2.87
+     - 4.29
+   * - ss_cold
+     - 11.88
+     - 2.59
+     - 13.14
+     - −3.72
+     - 3.99
+   * - ss_hot
+     - 8.35
+     - 1.22
+     - 6.96
+     - −2.17
+     - 5.55
+   * - ff_cold
+     - 12.51
+     - 1.78
+     - 10.85
+     - −3.10
+     - 3.48
+   * - ff_hot
+     - 7.44
+     - 0.90
+     - 6.07
+     - −1.26
+     - 4.67
+
+The control path misses its ceiling at every corner with the first VCO's
+gain, and at every corner but ss_cold with the what-if VCO, where ff_hot has
+the least margin (7.44 against 6.07 kΩ). The white floor of the same path is
+3.9 to 4.5 kΩ, under every what-if ceiling, so the miss comes from the flicker
+noise of ``Mv`` and ``Mf``.
+
+The ring's excess reads −3.7 to −1.3 dB. That is low because the supply
+current of the first VCO's table (50 to 63 µA at the lock point) is set
+against a redrawn stage whose pull-down alone carries 140 to 197 µA. At those
+figures the ring would need 0.18 mW at ss_hot to hold its 4 ps share, against
+0.60 mW at the 3 dB that the tool assumed before. Both the excess and the
+ring's jitter must be read again once the redrawn VCO's extracted tuning table
+exists and ``data/vco_noise.csv`` is made from it.

@@ -7,16 +7,24 @@ import os
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .converter import InputError, load
+from .loop import RING_BOUND_FACTOR
+from .loop_design import lock_point
 from .spice import (Pool, SpiceError, corner_header, kit_folder, library_header, read_corners,
                     read_raw, trace)
+from .tables import read_parameters, read_tuning
 
-KINDS = ("mos", "noise", "mismatch", "passives", "vco")
+KINDS = ("mos", "noise", "mismatch", "passives", "vco", "vconoise")
 
 LIMITS = Path("signoff/pll.limits.toml")
+PARAMETERS = Path("design/pll_params.tcl")
+CONVERTER = Path("design/converter.toml")
+EXTRACTED_TUNING = "vco_tuning_extracted.csv"
 NETLISTS = {"schematic": Path("build/netlist/vco.spice"), "extracted": Path("build/extracted/vco.spice")}
 
 BOLTZMANN = 1.380649e-23
@@ -28,7 +36,7 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
 WIDTH_UM = 2
 LENGTHS_UM = (0.15, 0.5, 1, 2, 4)
-DRAIN_V = (0.1, 0.45, 0.9, 1.35, 1.8)
+DRAIN_V = (0.1, 0.2, 0.3, 0.45, 0.9, 1.35, 1.8)
 GATE_V = tuple(round(0.025 * step, 3) for step in range(73))
 SUPPLY_V = 1.8
 
@@ -98,11 +106,16 @@ def write_table(path, generator, header, rows):
     return len(rows)
 
 
-def device_line(name, drain, gate, source, device, width, length):
-    area = width * DIFFUSION_UM
-    perimeter = 2 * (width + DIFFUSION_UM)
-    return (f"{name} {drain} {gate} {source} {source} sky130_fd_pr__{device} W={width:g} L={length:g} nf=1 "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} "
+def device_line(name, drain, gate, source, device, width, length, fingers=1, bulk=None):
+    """An instance as xschem writes it, W the total width over its fingers."""
+    finger = width / fingers
+    drain_area = (fingers + 1) // 2 * finger * DIFFUSION_UM
+    source_area = (fingers + 2) // 2 * finger * DIFFUSION_UM
+    drain_perimeter = 2 * ((fingers + 1) // 2) * (finger + DIFFUSION_UM)
+    source_perimeter = 2 * ((fingers + 2) // 2) * (finger + DIFFUSION_UM)
+    return (f"{name} {drain} {gate} {source} {source if bulk is None else bulk} sky130_fd_pr__{device} "
+            f"W={width:g} L={length:g} nf={fingers} "
+            f"ad={drain_area:g} as={source_area:g} pd={drain_perimeter:g} ps={source_perimeter:g} "
             f"nrd={DIFFUSION_UM / width:g} nrs={DIFFUSION_UM / width:g} mult=1 m=1")
 
 
@@ -635,8 +648,192 @@ def vco_tables(pool, kit, corners, netlists, **_):
     return [vco_table(pool, kit, corners, kind, netlist) for kind, netlist in netlists.items()]
 
 
+# VCO noise at the lock point
+
+VCO_SIZES = ("vco_pi_w", "vco_pi_nf", "vco_ni_w", "vco_ni_nf", "vco_inv_l", "vco_vi_w", "vco_vi_nf", "vco_vi_l",
+             "vco_rdeg_l", "vco_floor_w", "vco_floor_l", "vco_rfloor_l", "vco_cap_w", "vco_cap_nf", "vco_cap_l")
+FINGER_SIZES = ("vco_pi_nf", "vco_ni_nf", "vco_vi_nf", "vco_cap_nf")
+STAGES = 5
+CONTROL_HZ = 1e6
+FLICKER_HZ = 1e4
+WHITE_HZ = 1e8
+STAGE_HZ = 1e7
+VCO_NOISE_RAW = "vconoise.raw"
+
+# operating point of the first stage's degenerated branches, for the hand check
+BRANCH_DEVICES = {"v": "xmv1", "f": "xmf1"}
+BRANCH_VALUES = ("gm", "gds", "gmbs", "id")
+
+
+@dataclass(frozen=True)
+class VcoNoiseInputs:
+    sizes: dict
+    target_hz: float
+    tuning: Path
+
+
+def vco_sizes(path):
+    """The VCO's sizes from the parameter file, finger counts whole."""
+    sizes = read_parameters(path, VCO_SIZES)
+    for name in FINGER_SIZES:
+        if sizes[name] != int(sizes[name]):
+            raise SpiceError(f"{path}: '{name}' must be a whole number of fingers, not {sizes[name]:g}")
+        sizes[name] = int(sizes[name])
+    return sizes
+
+
+def lock_points(tuning_path, corners, target_hz):
+    """Control voltage and VCO supply current at the target frequency, by corner."""
+    curves = read_tuning(tuning_path)
+    points = {}
+    for corner in corners:
+        curve = curves.get(corner.name)
+        if curve is None:
+            raise SpiceError(f"{tuning_path}: no corner {corner.name}")
+        if curve.process != corner.process or curve.temp_c != corner.temp_c:
+            raise SpiceError(f"{tuning_path}: corner {corner.name} is {curve.process} {curve.temp_c:g} C, "
+                             f"{LIMITS} has {corner.process} {corner.temp_c:g} C")
+        try:
+            control, _ = lock_point(curve, target_hz)
+        except InputError as error:
+            raise SpiceError(f"{tuning_path}: {error}") from None
+        points[corner.name] = (control, curve.supply_at(control))
+    return points
+
+
+def pull_down_lines(stage, sizes, drain):
+    """One stage's pull-down with its input at VDD: the switch over the V-to-I and floor branches."""
+    middle, degenerated, floor = f"m{stage}", f"s{stage}", f"f{stage}"
+    return [
+        device_line(f"xmn{stage}", drain, "VDD", middle, "nfet_01v8", sizes["vco_ni_w"],
+                    sizes["vco_inv_l"], sizes["vco_ni_nf"], "0"),
+        device_line(f"xmv{stage}", middle, "vctrl", degenerated, "nfet_01v8", sizes["vco_vi_w"],
+                    sizes["vco_vi_l"], sizes["vco_vi_nf"], "0"),
+        f"xrv{stage} {degenerated} 0 0 sky130_fd_pr__res_high_po_0p35 L={sizes['vco_rdeg_l']:g} mult=1 m=1",
+        device_line(f"xmf{stage}", middle, "VDD", floor, "nfet_01v8", sizes["vco_floor_w"],
+                    sizes["vco_floor_l"], 1, "0"),
+        f"xrf{stage} {floor} 0 0 sky130_fd_pr__res_high_po_0p35 L={sizes['vco_rfloor_l']:g} mult=1 m=1",
+    ]
+
+
+def vco_noise_deck(kit, corner, sizes, control, part):
+    """The control path (every stage's pull-down in parallel) or one ring stage, its drain held at VDD/2.
+
+    The drain current runs through Vsense, which H turns into a voltage, so
+    the output noise reads A^2/Hz and the input noise is referred to vctrl.
+    """
+    title = "the VCO's control path" if part == "control" else "one VCO ring stage, pulling down"
+    lines = [f"{title} at {corner.name}, vctrl {control:.6g} V", corner_header(kit, corner),
+             f"Vdd VDD 0 {corner.vdd:g}", f"Vc vctrl 0 dc {control:.6g} ac 1",
+             f"Vhalf half 0 {corner.vdd / 2:g}", "Vsense half d 0", "Hsense out 0 Vsense 1"]
+    if part == "control":
+        for stage in range(1, STAGES + 1):
+            lines += pull_down_lines(stage, sizes, "d")
+    else:
+        # input at VDD: the pull-up is off and the pull-down on
+        lines.append(device_line("xmp1", "d", "VDD", "VDD", "pfet_01v8", sizes["vco_pi_w"], sizes["vco_inv_l"],
+                                 sizes["vco_pi_nf"], "VDD"))
+        lines += pull_down_lines(1, sizes, "d")
+        lines.append(device_line("xmc1", "0", "d", "0", "nfet_01v8", sizes["vco_cap_w"], sizes["vco_cap_l"],
+                                 sizes["vco_cap_nf"], "0"))
+
+    names = ["current"]
+    lines += [".control", "set appendwrite", "op", "let current = vsense#branch"]
+    for branch, instance in BRANCH_DEVICES.items():
+        for value in BRANCH_VALUES:
+            lines.append(f"let {value}_{branch} = @m.{instance}.msky130_fd_pr__nfet_01v8[{value}]")
+            names.append(f"{value}_{branch}")
+    lines += [f"write {VCO_NOISE_RAW} {' '.join(names)}", "destroy all",
+              f"noise v(out) vc dec 1 {DECADES_HZ[0]:g} {DECADES_HZ[-1]:g}", "setplot previous",
+              f"write {VCO_NOISE_RAW} onoise_spectrum inoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vco_noise_values(raw):
+    """Operating point and noise spectra of one deck, the spectra as densities."""
+    plots = read_raw(raw)
+    if len(plots) != 2:
+        raise SpiceError(f"{raw}: {len(plots)} plots, expected 2")
+    operating, spectrum = plots
+    if operating.name != "Operating Point":
+        raise SpiceError(f"{raw}: plot 1 is '{operating.name}', not an operating point")
+    if spectrum.name != "Noise Spectral Density Curves":
+        raise SpiceError(f"{raw}: plot 2 is '{spectrum.name}', not a noise spectrum")
+    values = {"current": np.real(trace(operating, "i(current)", raw, 1))[0]}
+    for branch in BRANCH_DEVICES:
+        for value in BRANCH_VALUES:
+            name = f"{value}_{branch}"
+            values[name] = np.real(trace(operating, name, raw, 1))[0]
+    frequency = np.real(trace(spectrum, "frequency", raw, len(DECADES_HZ)))
+    if not np.allclose(frequency, DECADES_HZ, rtol=1e-6, atol=0):
+        raise SpiceError(f"{raw}: noise at {frequency} Hz, expected {DECADES_HZ} Hz")
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        density = np.real(trace(spectrum, name, raw, len(DECADES_HZ))) ** 2
+        values[name] = dict(zip(DECADES_HZ, density))
+    return values
+
+
+def thermal_ohm(density_v2_per_hz, temp_c):
+    """The resistance whose 4kTR is the density."""
+    return density_v2_per_hz / (4 * BOLTZMANN * (temp_c + KELVIN))
+
+
+def ring_excess(stage_a2_per_hz, stage_a, power_w, temp_c):
+    """Excess of a = f0^2 S_n / (2 I_n^2) over the bound a = 7.33 k T f0^2 / P."""
+    return stage_a2_per_hz * power_w / (2 * stage_a ** 2 * RING_BOUND_FACTOR * BOLTZMANN * (temp_c + KELVIN))
+
+
+def vco_noise_row(corner, control, supply_a, path_values, stage_values, where):
+    current = path_values["current"]
+    stage_a = stage_values["current"]
+    if current <= 0 or stage_a <= 0:
+        raise SpiceError(f"{where}: the pull-down draws no current at {control:.3f} V "
+                         f"({current:g} A in the path, {stage_a:g} A in the stage)")
+    output, referred = path_values["onoise_spectrum"], path_values["inoise_spectrum"]
+    gain = math.sqrt(output[CONTROL_HZ] / referred[CONTROL_HZ])
+    stage_density = stage_values["onoise_spectrum"][STAGE_HZ]
+    power = supply_a * corner.vdd
+    excess = ring_excess(stage_density, stage_a, power, corner.temp_c)
+    return (corner.name, corner.process, corner.temp_c, control, current * 1e6, gain,
+            thermal_ohm(referred[CONTROL_HZ], corner.temp_c), thermal_ohm(referred[FLICKER_HZ], corner.temp_c),
+            thermal_ohm(referred[WHITE_HZ], corner.temp_c), stage_a * 1e6, stage_density, supply_a * 1e6,
+            power * 1e6, 10 * math.log10(excess))
+
+
+VCO_NOISE_HEADER = ("corner", "process", "temp_c", "vctrl_v", "control_ua", "control_g_s", "control_ohm",
+                    "control_ohm_10khz", "control_ohm_100mhz", "stage_ua", "stage_a2_per_hz", "supply_ua",
+                    "power_uw", "ring_excess_db")
+
+
+def vco_noise_tables(pool, kit, corners, vco_noise, **_):
+    points = lock_points(vco_noise.tuning, corners, vco_noise.target_hz)
+    jobs = []
+    for corner in corners:
+        for part in ("control", "stage"):
+            def job(worker, corner=corner, part=part):
+                control, _ = points[corner.name]
+                name = f"vconoise_{part}_{corner.name}"
+                worker.simulate(name, vco_noise_deck(kit, corner, vco_noise.sizes, control, part),
+                                outputs=(VCO_NOISE_RAW,))
+                return vco_noise_values(worker.folder / VCO_NOISE_RAW)
+            jobs.append(("vconoise", job))
+    values = iter(pool.run(jobs))
+    rows = []
+    for corner in corners:
+        control, supply_a = points[corner.name]
+        path_values, stage_values = next(values), next(values)
+        rows.append(vco_noise_row(corner, control, supply_a, path_values, stage_values, f"vconoise {corner.name}"))
+    return [("vco_noise.csv",
+             f"the VCO's control path ({STAGES} pull-down branches in parallel) and one ring stage by .noise, "
+             f"sizes from {PARAMETERS}, vctrl at {vco_noise.target_hz / 1e6:g} MHz and supply from "
+             f"{vco_noise.tuning}, at the corners of {LIMITS}; control_ohm = v_in^2 / (4 k T) at "
+             f"{CONTROL_HZ / 1e6:g} MHz, control_g_s = dI/dvctrl, stage noise at {STAGE_HZ / 1e6:g} MHz, "
+             f"ring_excess_db = 10 log10(S_n P / (2 I_n^2 x {RING_BOUND_FACTOR:g} k T))",
+             VCO_NOISE_HEADER, rows)]
+
+
 BUILDERS = {"mos": mos_tables, "noise": noise_tables, "mismatch": mismatch_tables,
-            "passives": passives_tables, "vco": vco_tables}
+            "passives": passives_tables, "vco": vco_tables, "vconoise": vco_noise_tables}
 
 
 # command
@@ -674,7 +871,7 @@ def run(arguments):
 
     # every check before the first run
     kit = kit_folder()
-    corners = read_corners(LIMITS) if {"passives", "vco"} & set(kinds) else []
+    corners = read_corners(LIMITS) if {"passives", "vco", "vconoise"} & set(kinds) else []
     netlists = {}
     if "vco" in kinds:
         for kind, netlist in NETLISTS.items():
@@ -686,6 +883,13 @@ def run(arguments):
                 say(f"mach-skew: skipping vco_tuning_{kind}.csv, because {netlist} does not exist (make extract)")
     if out.exists() and not out.is_dir():
         raise SpiceError(f"{out}: not a folder")
+    vco_noise = None
+    if "vconoise" in kinds:
+        converter = load(CONVERTER)
+        vco_noise = VcoNoiseInputs(vco_sizes(PARAMETERS), converter.f_ref * converter.divide, out / EXTRACTED_TUNING)
+        # a tuning table that this run writes is checked once it exists
+        if "vco" not in kinds:
+            lock_points(vco_noise.tuning, corners, vco_noise.target_hz)
     try:
         out.mkdir(parents=True, exist_ok=True)
     except OSError as error:
@@ -698,7 +902,7 @@ def run(arguments):
     lines = [f"mach-skew characterise: {', '.join(kinds)} with {arguments.jobs} jobs"]
     for kind in kinds:
         cpu, wall = children_cpu_s(), time.monotonic()
-        tables = BUILDERS[kind](pool, kit, corners=corners, netlists=netlists)
+        tables = BUILDERS[kind](pool, kit, corners=corners, netlists=netlists, vco_noise=vco_noise)
         for name, generator, header, rows in tables:
             count = write_table(out / name, generator, header, rows)
             lines.append(f"{out / name}: {count} rows")

@@ -9,7 +9,8 @@ import sys
 from . import budget as budget_module
 from . import loop_design, tables
 from . import characterise
-from .converter import InputError, load, load_choices
+from . import size as size_module
+from .converter import InputError, load, load_choices, load_size_choices
 
 
 class Parser(argparse.ArgumentParser):
@@ -92,7 +93,7 @@ def run_budget(arguments):
     return budget_table(arguments.converter, converter, result)
 
 
-def run_loop(arguments):
+def loop_from(arguments):
     converter, result = converter_budget(arguments.converter)
     choices = load_choices(arguments.converter)
     spec = loop_design.read_spec(arguments.spec)
@@ -101,11 +102,78 @@ def run_loop(arguments):
     nfet, _, _ = tables.read_sweeps(arguments.nfet, choices.bias_diode_l_um, choices.vdd / 2)
     gamma_n, _ = tables.read_gamma(arguments.noise_nfet, choices.pump_mirror_l_um)
     gamma_p, _ = tables.read_gamma(arguments.noise_pfet, choices.pump_mirror_l_um)
-    design = loop_design.design_loop(converter, result, choices, spec, tuning, passives, nfet, gamma_n, gamma_p)
+    vco_noise = tables.read_vco_noise(arguments.vco_noise)
+    design = loop_design.design_loop(converter, result, choices, spec, tuning, passives, nfet, gamma_n, gamma_p,
+                                     vco_noise)
+    return converter, result, design
+
+
+def run_loop(arguments):
+    _, _, design = loop_from(arguments)
     if arguments.json:
         return json.dumps(loop_design.as_dict(design), indent=2)
     sources = (arguments.converter, arguments.tuning)
     return "\n".join(loop_design.report_lines(design, sources))
+
+
+def sizes_from(arguments, design, choices):
+    nfet = size_module.DeviceTable(arguments.nfet, "nfet_01v8")
+    pfet = size_module.DeviceTable(arguments.pfet, "pfet_01v8")
+    passives = size_module.read_passives(arguments.passives)
+    coefficients = size_module.read_pelgrom(arguments.pelgrom)
+    return size_module.size(design, choices, nfet, pfet, passives, coefficients, arguments.pelgrom)
+
+
+def write_parameters(arguments, sizes):
+    text = size_module.render(sizes, (arguments.converter, arguments.tuning))
+    changed = size_module.write_atomically(arguments.out, text)
+    return f"{'wrote' if changed else 'unchanged:'} {arguments.out}"
+
+
+def run_size(arguments):
+    choices = load_size_choices(arguments.converter)
+    _, _, design = loop_from(arguments)
+    sizes = sizes_from(arguments, design, choices)
+    written = write_parameters(arguments, sizes)
+    if arguments.json:
+        return json.dumps(dict(size_module.as_dict(sizes), parameter_file=str(arguments.out)), indent=2)
+    sources = (arguments.converter, arguments.tuning)
+    return "\n".join(size_module.report_lines(sizes, sources) + ["", written])
+
+
+def run_design(arguments):
+    choices = load_size_choices(arguments.converter)
+    converter, result, design = loop_from(arguments)
+    sizes = sizes_from(arguments, design, choices)
+    written = write_parameters(arguments, sizes)
+    if arguments.json:
+        return json.dumps({
+            "budget": json.loads(budget_json(arguments.converter, converter, result)),
+            "loop": loop_design.as_dict(design),
+            "size": size_module.as_dict(sizes),
+            "parameter_file": str(arguments.out),
+        }, indent=2)
+    sources = (arguments.converter, arguments.tuning)
+    return "\n\n".join([
+        budget_table(arguments.converter, converter, result),
+        "\n".join(loop_design.report_lines(design, sources)),
+        "\n".join(size_module.report_lines(sizes, sources) + ["", written]),
+    ])
+
+
+def add_size_options(command):
+    command.add_argument("converter", help="converter file with [loop], [noise] and [size] tables")
+    command.add_argument("--out", default="design/pll_params.tcl", help="parameter file to write")
+    command.add_argument("--tuning", default="data/vco_tuning_extracted.csv", help="VCO tuning table")
+    command.add_argument("--passives", default="data/passives.csv", help="resistor and MIM table")
+    command.add_argument("--nfet", default="data/mos_nfet_01v8.csv", help="nfet table")
+    command.add_argument("--pfet", default="data/mos_pfet_01v8.csv", help="pfet table")
+    command.add_argument("--noise-nfet", default="data/mos_noise_nfet_01v8.csv", help="nfet noise table")
+    command.add_argument("--noise-pfet", default="data/mos_noise_pfet_01v8.csv", help="pfet noise table")
+    command.add_argument("--vco-noise", default="data/vco_noise.csv", help="VCO control-path and ring noise table")
+    command.add_argument("--pelgrom", default="data/pelgrom_fit.csv", help="Pelgrom coefficients")
+    command.add_argument("--spec", default="signoff/pll.limits.toml", help="corners and limits")
+    command.add_argument("--json", action="store_true", help="print JSON instead of the tables")
 
 
 def parser():
@@ -123,9 +191,19 @@ def parser():
     loop.add_argument("--nfet", default="data/mos_nfet_01v8.csv", help="nfet table, for the bias")
     loop.add_argument("--noise-nfet", default="data/mos_noise_nfet_01v8.csv", help="nfet noise table")
     loop.add_argument("--noise-pfet", default="data/mos_noise_pfet_01v8.csv", help="pfet noise table")
+    loop.add_argument("--vco-noise", default="data/vco_noise.csv", help="VCO control-path and ring noise table")
     loop.add_argument("--spec", default="signoff/pll.limits.toml", help="corners and limits")
     loop.add_argument("--json", action="store_true", help="print JSON instead of the tables")
     loop.set_defaults(run=run_loop)
+
+    size = commands.add_parser("size", help="bias, pump mirror and loop filter sizes, written to the parameter file")
+    add_size_options(size)
+    size.set_defaults(run=run_size)
+
+    design = commands.add_parser("design", help="budget, loop and size in one run, written to the parameter file")
+    add_size_options(design)
+    design.set_defaults(run=run_design)
+
     characterise.register(commands)
     return top
 

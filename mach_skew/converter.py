@@ -84,7 +84,7 @@ def load(path):
     """Read and check a converter file; every fault is an InputError of one line."""
     where = str(path)
     data = read_toml(path)
-    no_other_keys(data, TOP_KEYS + ("shares", "loop", "noise"), where)
+    no_other_keys(data, TOP_KEYS + ("shares", "loop", "noise", "size"), where)
 
     noise_bits = number(data, "noise_bits", where)
     slices = whole_number(data, "slices", where)
@@ -169,7 +169,6 @@ class LoopChoices:
     control_path_s: float
     ring_s: float
     pump_s: float
-    ring_excess_db: float
     pump_gm_over_id: float
     pump_mirror_l_um: float
 
@@ -182,7 +181,7 @@ LOOP_KEYS = ("vdd", "crossover_divisor", "phase_margin_deg", "crossover_window_m
 LEAST_CROSSOVER_DIVISOR = 10
 MOST_LOCK_STEPS = 1000
 
-NOISE_KEYS = ("resistor_ps", "control_path_ps", "ring_ps", "pump_ps", "ring_excess_db",
+NOISE_KEYS = ("resistor_ps", "control_path_ps", "ring_ps", "pump_ps",
               "pump_gm_over_id", "pump_mirror_l_um")
 
 
@@ -236,9 +235,6 @@ def load_choices(path):
     if divisor < LEAST_CROSSOVER_DIVISOR:
         raise InputError(f"{loop_where}: 'crossover_divisor' must be at least {LEAST_CROSSOVER_DIVISOR:g}, "
                          f"or the continuous loop model fails, not {divisor:g}")
-    excess = number(noise, "ring_excess_db", noise_where)
-    if excess < 0:
-        raise InputError(f"{noise_where}: 'ring_excess_db' must not be negative, not {excess:g}")
 
     return LoopChoices(
         vdd=vdd,
@@ -262,7 +258,85 @@ def load_choices(path):
         control_path_s=positive(noise, "control_path_ps", noise_where) * 1e-12,
         ring_s=positive(noise, "ring_ps", noise_where) * 1e-12,
         pump_s=positive(noise, "pump_ps", noise_where) * 1e-12,
-        ring_excess_db=float(excess),
         pump_gm_over_id=positive(noise, "pump_gm_over_id", noise_where),
         pump_mirror_l_um=positive(noise, "pump_mirror_l_um", noise_where),
+    )
+
+
+@dataclass(frozen=True)
+class SizeChoices:
+    """The sizing choices of the [size] table."""
+    bias_reference_a: float
+    bias_diode_fingers: int
+    bias_res_pieces: int
+    pump_mirror_gm_over_id: float
+    pump_up_gm_over_id: float
+    pump_up_finger_um: float
+    pump_random_mismatch: float
+    mirror_vds_v: float
+    pump_sink_vds_v: float
+    lpf_unit_um: float
+    lpf_res_pieces: int
+    lpf_res_piece_um: float
+
+
+SIZE_KEYS = ("bias_reference_ua", "bias_diode_fingers", "bias_res_pieces", "pump_mirror_gm_over_id",
+             "pump_up_gm_over_id", "pump_up_finger_um", "pump_random_mismatch_pct", "mirror_vds_v",
+             "pump_sink_vds_v", "lpf_unit_um", "lpf_res_pieces", "lpf_res_piece_um")
+
+# the kit's generators: cap_mim_m3_1 sides of 2 to 30 um, res_high_po pieces of 0.5 um or more
+MIM_SIDE_UM = (2.0, 30.0)
+SHORTEST_RESISTOR_UM = 0.5
+NARROWEST_FET_UM = 0.42
+
+
+def counted(table_, key, where):
+    value = whole_number(table_, key, where)
+    if value < 1:
+        raise InputError(f"{where}: '{key}' must be at least 1, not {value}")
+    return value
+
+
+def load_size_choices(path):
+    """Read and check the [size] table of a converter file."""
+    where = str(path)
+    data = read_toml(path)
+    size, size_where = table(data, "size", where)
+    no_other_keys(size, SIZE_KEYS, size_where)
+
+    reference = positive(size, "bias_reference_ua", size_where)
+    ratio = positive(size, "pump_mirror_gm_over_id", size_where)
+    up_ratio = positive(size, "pump_up_gm_over_id", size_where)
+    finger = positive(size, "pump_up_finger_um", size_where)
+    if finger < NARROWEST_FET_UM:
+        raise InputError(f"{size_where}: 'pump_up_finger_um' must be at least {NARROWEST_FET_UM:g} um, "
+                         f"not {finger:g}")
+    mismatch = positive(size, "pump_random_mismatch_pct", size_where)
+    if mismatch >= 100:
+        raise InputError(f"{size_where}: 'pump_random_mismatch_pct' must be under 100, not {mismatch:g}")
+    drain = positive(size, "mirror_vds_v", size_where)
+    sink_drain = positive(size, "pump_sink_vds_v", size_where)
+    unit = positive(size, "lpf_unit_um", size_where)
+    low, high = MIM_SIDE_UM
+    if not low <= unit <= high:
+        raise InputError(f"{size_where}: 'lpf_unit_um' must be from {low:g} to {high:g} um "
+                         f"(cap_mim_m3_1), not {unit:g}")
+    piece = positive(size, "lpf_res_piece_um", size_where)
+    if piece < SHORTEST_RESISTOR_UM:
+        raise InputError(f"{size_where}: 'lpf_res_piece_um' must be at least {SHORTEST_RESISTOR_UM:g} um "
+                         f"(res_high_po_0p35), not {piece:g}")
+
+    return SizeChoices(
+        bias_reference_a=reference * 1e-6,
+        bias_diode_fingers=counted(size, "bias_diode_fingers", size_where),
+        bias_res_pieces=counted(size, "bias_res_pieces", size_where),
+        pump_mirror_gm_over_id=ratio,
+        pump_up_gm_over_id=up_ratio,
+        pump_up_finger_um=finger,
+        pump_random_mismatch=mismatch / 100,
+        mirror_vds_v=drain,
+        pump_sink_vds_v=sink_drain,
+        lpf_unit_um=unit,
+        lpf_res_pieces=counted(size, "lpf_res_pieces", size_where),
+        lpf_res_piece_um=piece,
     )

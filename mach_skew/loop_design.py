@@ -186,7 +186,9 @@ class CornerResult:
     margin_deg: float = 0.0
     sampled: phase.Sampled = None
     resistor_s: float = 0.0
+    control_ohm: float = 0.0
     control_ceiling_ohm: float = 0.0
+    ring_excess_db: float = 0.0
     ring_white_fm_max: float = 0.0
     ring_s: float = 0.0
     pump_s: float = 0.0
@@ -259,7 +261,7 @@ def check_choices(converter, choices, spec):
             raise InputError(f"[loop] vdd is {choices.vdd:g} V, corner {corner.name} has {corner.vdd:g} V")
 
 
-def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps, gammas_n, gammas_p):
+def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps, gammas_n, gammas_p, vco_noise):
     check_choices(converter, choices, spec)
     f_vco = converter.f_ref * converter.divide
     typical = passives.get("tt")
@@ -272,16 +274,22 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             raise InputError(f"the tuning table has no corner {corner.name}")
         if corner.name not in passives:
             raise InputError(f"the passives table has no corner {corner.name}")
+        if corner.name not in vco_noise:
+            raise InputError(f"the VCO noise table has no corner {corner.name}")
         curve = tuning[corner.name]
-        if curve.process != corner.process or curve.temp_c != corner.temp_c:
-            raise InputError(f"the tuning table's corner {corner.name} is {curve.process} "
-                             f"{curve.temp_c:g} C, the specification's {corner.process} {corner.temp_c:g} C")
+        noise = vco_noise[corner.name]
+        for what, table in (("tuning", curve), ("VCO noise", noise)):
+            if table.process != corner.process or table.temp_c != corner.temp_c:
+                raise InputError(f"the {what} table's corner {corner.name} is {table.process} "
+                                 f"{table.temp_c:g} C, the specification's {corner.process} {corner.temp_c:g} C")
         results.append(CornerResult(
             corner=corner,
             vco=vco_point(curve, f_vco, choices.control_low_v, choices.control_high_v),
             r_factor=passives[corner.name].sheet_ohm / typical.sheet_ohm,
             c_factor=passives[corner.name].mim_f_per_um2 / typical.mim_f_per_um2,
             bias=0.0,
+            control_ohm=noise.control_ohm,
+            ring_excess_db=noise.ring_excess_db,
         ))
     for result in results:
         low, high = result.vco.v_lock - choices.lock_preset_v, result.vco.v_lock + choices.lock_preset_v
@@ -325,7 +333,7 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
         result.ring_white_fm_max = phase.ring_ceiling(lp, choices.ring_s, f_vco)
         ring_power = result.vco.supply_a * choices.vdd
         result.ring_s = phase.ring_jitter(
-            lp, phase.ring_white_fm(ring_power, temp, f_vco, choices.ring_excess_db), f_vco)
+            lp, phase.ring_white_fm(ring_power, temp, f_vco, result.ring_excess_db), f_vco)
         gm = lp.icp * choices.pump_gm_over_id
         gamma_n = gamma_at(gammas_n, result.corner, choices.pump_gm_over_id, "nfet")
         gamma_p = gamma_at(gammas_p, result.corner, choices.pump_gm_over_id, "pfet")
@@ -341,9 +349,9 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
     verdicts = judge(results, choices, spec, budget, converter, flt.total, typical.mim_f_per_um2)
     ring_result = pick(results, lambda r: r.ring_white_fm_max, greatest=False)
     power_result = pick(results, lambda r: phase.ring_power(r.ring_white_fm_max, r.corner.temp_k, f_vco,
-                                                           choices.ring_excess_db))
+                                                           r.ring_excess_db))
     ring_power_w = phase.ring_power(power_result.ring_white_fm_max, power_result.corner.temp_k, f_vco,
-                                    choices.ring_excess_db)
+                                    power_result.ring_excess_db)
     spur_target = phase.spur_from_periodic(converter.periodic_s, f_vco)
     design = Design(
         choices=choices,
@@ -362,6 +370,7 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             "largest K_vco": pick(results, lambda r: r.vco.kvco).corner.name,
             "largest K_vco T / I_cp": rule.corner.name,
             "lowest f_c": pick(results, lambda r: r.crossover, greatest=False).corner.name,
+            "least control-path margin": pick(results, lambda r: r.control_ohm / r.control_ceiling_ohm).corner.name,
             "tightest ring ceiling": ring_result.corner.name,
             "most ring power": power_result.corner.name,
             "largest loop gain": pick(results, lambda r: r.loop_gain).corner.name,
@@ -432,6 +441,8 @@ def judge(results, choices, spec, budget, converter, capacitance, mim_f_per_um2)
                 f">= {choices.sampled_margin_min_deg:g}", r.sampled.margin_deg >= choices.sampled_margin_min_deg)
         add("filter resistor jitter", name, f"{r.resistor_s * 1e12:.2f} ps",
             f"<= {choices.resistor_s * 1e12:g}", r.resistor_s <= choices.resistor_s * (1 + 1e-9))
+        add("control path", name, f"{r.control_ohm / 1e3:.2f} kOhm",
+            f"<= {r.control_ceiling_ohm / 1e3:.2f} kOhm", r.control_ohm <= r.control_ceiling_ohm)
         add("ring jitter at the VCO's power", name, f"{r.ring_s * 1e12:.2f} ps",
             f"<= {choices.ring_s * 1e12:g}", r.ring_s <= choices.ring_s)
         add("pump jitter", name, f"{r.pump_s * 1e12:.3f} ps", f"<= {choices.pump_s * 1e12:g}",
@@ -498,21 +509,26 @@ def report_lines(design, sources):
     lines.append("")
 
     lines.append("Per corner")
-    lines += _table(("corner", "I_cp uA", "f_c MHz", "sampled", "PM deg", "sampled", "R ps", "ctrl kOhm max",
-                     "ring ps", "pump ps", "lock up us", "lock down us", "static ps", "spur dBc"),
+    lines += _table(("corner", "I_cp uA", "f_c MHz", "sampled", "PM deg", "sampled", "R ps", "ctrl kOhm",
+                     "ctrl max", "ring dB", "ring ps", "pump ps", "lock up us", "lock down us", "static ps",
+                     "spur dBc"),
                     [(r.corner.name, f"{r.loop.icp * 1e6:.1f}", f"{r.crossover / 1e6:.3f}",
                       f"{r.sampled.crossover / 1e6:.3f}" if r.sampled else "none",
                       f"{r.margin_deg:.1f}", f"{r.sampled.margin_deg:.1f}" if r.sampled else "unstable",
-                      f"{r.resistor_s * 1e12:.2f}", f"{r.control_ceiling_ohm / 1e3:.2f}",
+                      f"{r.resistor_s * 1e12:.2f}", f"{r.control_ohm / 1e3:.2f}",
+                      f"{r.control_ceiling_ohm / 1e3:.2f}", f"{r.ring_excess_db:+.2f}",
                       f"{r.ring_s * 1e12:.2f}", f"{r.pump_s * 1e12:.3f}",
                       f"{r.lock['above'][0] * 1e6:.2f}", f"{r.lock['below'][0] * 1e6:.2f}",
                       f"{r.static_s * 1e12:+.1f}", f"{r.ripple.spur_dbc:.1f}") for r in design.results])
+    power_corner = next(r for r in design.results if r.corner.name == design.picks["most ring power"])
     lines.append(f"  ring: ph0 period jitter at most {design.ring_period_ceiling_s * 1e12:.2f} ps "
                  f"(the tightest corner, {design.picks['tightest ring ceiling']}); the ring needs "
-                 f"{design.ring_power_w * 1e3:.2f} mW at {design.picks['most ring power']} "
-                 f"at {choices.ring_excess_db:g} dB over the bound")
-    lines.append(f"  control path: at most {min(r.control_ceiling_ohm for r in design.results) / 1e3:.2f} kOhm "
-                 "of thermal noise referred to vctrl, at the corner where it is least")
+                 f"{design.ring_power_w * 1e3:.2f} mW at {power_corner.corner.name} "
+                 f"at its measured {power_corner.ring_excess_db:+.2f} dB over the bound")
+    tightest = next(r for r in design.results if r.corner.name == design.picks["least control-path margin"])
+    lines.append(f"  control path: {tightest.control_ohm / 1e3:.2f} kOhm referred to vctrl against at most "
+                 f"{tightest.control_ceiling_ohm / 1e3:.2f} kOhm at {tightest.corner.name}, "
+                 "the corner of least margin")
     lines.append("")
 
     missed = [verdict for verdict in design.verdicts if not verdict.met]
@@ -555,7 +571,9 @@ def as_dict(design):
                 "sampled_crossover_hz": r.sampled.crossover if r.sampled else None,
                 "sampled_margin_deg": r.sampled.margin_deg if r.sampled else None,
                 "resistor_jitter_s": r.resistor_s,
+                "control_path_ohm": r.control_ohm,
                 "control_path_ceiling_ohm": r.control_ceiling_ohm,
+                "ring_excess_db": r.ring_excess_db,
                 "ring_white_fm_max_hz": r.ring_white_fm_max,
                 "ring_jitter_s": r.ring_s,
                 "pump_jitter_s": r.pump_s,

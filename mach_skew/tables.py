@@ -219,3 +219,84 @@ def read_gamma(path, length_um):
             raise InputError(f"{path}: fewer than two points above the peak of gm/Id at {key[0]} {key[1]:g} C")
         gammas[key] = (tuple(ratio for ratio, _ in branch), tuple(gamma for _, gamma in branch))
     return gammas, length
+
+
+# the Tcl parameter file
+
+def read_parameters(path, names):
+    """Values of the names asked for, from the `set NAME VALUE` lines of a Tcl parameter file."""
+    path = Path(path)
+    values = {}
+    for number, line in enumerate(read_text(path, "parameter file").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] != "set" or len(words) != 3:
+            raise InputError(f"{path}:{number}: not a 'set NAME VALUE' line: '{line.strip()}'")
+        name, text = words[1], words[2]
+        if name in values:
+            raise InputError(f"{path}:{number}: '{name}' is set twice")
+        values[name] = (number, text)
+    found = {}
+    for name in names:
+        if name not in values:
+            raise InputError(f"{path}: no 'set {name}'")
+        number, text = values[name]
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(f"{path}:{number}: '{name}' is not a number: '{text}'") from None
+        if not math.isfinite(value) or value <= 0:
+            raise InputError(f"{path}:{number}: '{name}' must be a positive number, not '{text}'")
+        found[name] = value
+    return found
+
+
+# the VCO's noise at each corner
+
+VCO_NOISE_COLUMNS = ("corner", "process", "temp_c", "vctrl_v", "control_ohm", "control_ohm_10khz",
+                     "control_g_s", "stage_ua", "stage_a2_per_hz", "supply_ua", "ring_excess_db")
+# ring_excess_db is a ratio in dB and may be negative; every other figure is a magnitude
+VCO_NOISE_MAGNITUDES = VCO_NOISE_COLUMNS[3:-1]
+
+
+@dataclass(frozen=True)
+class VcoNoise:
+    """The control path's noise referred to vctrl and the ring's excess over the bound, at one corner."""
+    corner: str
+    process: str
+    temp_c: float
+    control_v: float
+    control_ohm: float
+    control_ohm_10khz: float
+    control_g: float
+    stage_a: float
+    stage_a2_per_hz: float
+    supply_a: float
+    ring_excess_db: float
+
+
+def read_vco_noise(path):
+    """Rows of the VCO noise table by corner name."""
+    noise = {}
+    for row in read_rows(path, VCO_NOISE_COLUMNS):
+        corner = row["corner"]
+        if corner in noise:
+            raise InputError(f"{path}: corner {corner} is listed twice")
+        wrong = next((column for column in VCO_NOISE_MAGNITUDES if row[column] <= 0), None)
+        if wrong:
+            raise InputError(f"{path}: corner {corner} has a '{wrong}' that is not positive ({row[wrong]:g})")
+        noise[corner] = VcoNoise(
+            corner=corner,
+            process=row["process"],
+            temp_c=row["temp_c"],
+            control_v=row["vctrl_v"],
+            control_ohm=row["control_ohm"],
+            control_ohm_10khz=row["control_ohm_10khz"],
+            control_g=row["control_g_s"],
+            stage_a=row["stage_ua"] * 1e-6,
+            stage_a2_per_hz=row["stage_a2_per_hz"],
+            supply_a=row["supply_ua"] * 1e-6,
+            ring_excess_db=row["ring_excess_db"],
+        )
+    return noise

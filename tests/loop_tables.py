@@ -78,7 +78,7 @@ def write_mos(path):
     lines = [MARK, "process,temp_c,w_um,l_um,vds_v,vgs_v,id_a,gm_s,gds_s"]
     for process in ("tt", "ss", "ff"):
         for temp in (-40, 27, 125):
-            for length in (0.5, 1.0):
+            for length in (0.5, 1.0, 2.0):
                 for step in range(73):
                     vgs = 0.025 * step
                     current = drain_current(vgs, process, temp)
@@ -92,8 +92,8 @@ def write_noise(path, gamma=0.9):
     lines = [MARK, "process,temp_c,w_um,l_um,vds_v,vgs_v,id_a,gm_s,sid_1khz_a2_per_hz,sid_10mhz_a2_per_hz,gamma,sid_1ghz_a2_per_hz,gamma_1ghz"]
     for process in ("tt", "ss", "ff"):
         for temp in (-40, 27, 125):
-            for step in range(15):
-                vgs = 0.4 + 0.1 * step
+            for step in range(17):
+                vgs = 0.2 + 0.1 * step
                 current = drain_current(vgs, process, temp)
                 gm = (drain_current(vgs + 1e-4, process, temp) - drain_current(vgs - 1e-4, process, temp)) / 2e-4
                 white = 4 * 1.380649e-23 * (temp + 273.15) * gamma * gm
@@ -103,7 +103,29 @@ def write_noise(path, gamma=0.9):
     return path
 
 
-def write_all(folder, vco=VCO):
+# the VCO's control path in ohm at vctrl and the ring's excess over the bound in dB
+CONTROL_OHM = {"tt": 3000.0, "ss_cold": 2800.0, "ss_hot": 3300.0, "ff_cold": 2900.0, "ff_hot": 3200.0}
+RING_EXCESS_DB = {name: 3.0 for name, _, _ in CORNERS}
+
+VCO_NOISE_HEADER = ("corner,process,temp_c,vctrl_v,control_ua,control_g_s,control_ohm,control_ohm_10khz,"
+                    "control_ohm_100mhz,stage_ua,stage_a2_per_hz,supply_ua,power_uw,ring_excess_db")
+
+
+def write_vco_noise(path, vco=VCO, control_ohm=CONTROL_OHM, excess_db=RING_EXCESS_DB):
+    lines = [MARK, VCO_NOISE_HEADER]
+    for name, process, temp in CORNERS:
+        if name not in control_ohm:
+            continue
+        control = vco[name][0] if name in vco else 0.9
+        supply = 40.0 + 60.0 * control
+        ohm = control_ohm[name]
+        lines.append(f"{name},{process},{temp},{control:.6g},800,0.0012,{ohm!r},{40 * ohm!r},{ohm / 4!r},"
+                     f"170,1.7e-23,{supply:.6g},{supply * 1.8:.6g},{excess_db[name]!r}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_all(folder, vco=VCO, control_ohm=CONTROL_OHM, excess_db=RING_EXCESS_DB):
     folder = Path(folder)
     return {
         "tuning": write_tuning(folder / "tuning.csv", vco),
@@ -111,6 +133,7 @@ def write_all(folder, vco=VCO):
         "nfet": write_mos(folder / "nfet.csv"),
         "noise_nfet": write_noise(folder / "noise_nfet.csv"),
         "noise_pfet": write_noise(folder / "noise_pfet.csv", gamma=1.1),
+        "vco_noise": write_vco_noise(folder / "vco_noise.csv", vco, control_ohm, excess_db),
     }
 
 

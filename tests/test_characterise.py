@@ -30,6 +30,9 @@ FIT_HEADER = ["device", "a_vt_mv_um", "a_beta_pct_um", "sizes"]
 PASSIVES_HEADER = ["corner", "process", "temp_c", "res", "cap", "res_high_po_0p35_ohm_per_sq",
                    "mim_m3_1_ff_per_um2", "mim_m3_1_ff_per_um", "res_high_po_0p35_end_ohm"]
 TUNING_HEADER = ["corner", "process", "temp_c", "res", "cap", "vctrl_v", "f_mhz", "supply_ua", "note"]
+VCO_NOISE_HEADER = ["corner", "process", "temp_c", "vctrl_v", "control_ua", "control_g_s", "control_ohm",
+                    "control_ohm_10khz", "control_ohm_100mhz", "stage_ua", "stage_a2_per_hz", "supply_ua",
+                    "power_uw", "ring_excess_db"]
 
 # the kit's own regression values, libs.tech/combined/test/baseline_results.txt
 KIT_RES_HIGH_PO_0P35_L10_OHM = 10912.74
@@ -467,7 +470,7 @@ def test_a_missing_extracted_netlist_skips_its_table(tmp_path, monkeypatch, caps
     monkeypatch.chdir(ROOT)
     seen = {}
 
-    def builder(pool, kit, corners, netlists):
+    def builder(pool, kit, corners, netlists, **_):
         seen.update(netlists)
         return []
 
@@ -621,7 +624,8 @@ def test_passives_beside_the_kit(compare):
 # the committed tables
 
 TABLES = ["mos_nfet_01v8.csv", "mos_pfet_01v8.csv", "mos_noise_nfet_01v8.csv", "mos_noise_pfet_01v8.csv",
-          "pelgrom.csv", "pelgrom_fit.csv", "passives.csv", "vco_tuning_schematic.csv", "vco_tuning_extracted.csv"]
+          "pelgrom.csv", "pelgrom_fit.csv", "passives.csv", "vco_tuning_schematic.csv", "vco_tuning_extracted.csv",
+          "vco_noise.csv"]
 
 
 @pytest.mark.parametrize("name", TABLES)
@@ -636,6 +640,7 @@ def test_every_table_names_its_generator(name):
     ("mos_noise_nfet_01v8.csv", NOISE_HEADER), ("mos_noise_pfet_01v8.csv", NOISE_HEADER),
     ("pelgrom.csv", PELGROM_HEADER), ("pelgrom_fit.csv", FIT_HEADER), ("passives.csv", PASSIVES_HEADER),
     ("vco_tuning_schematic.csv", TUNING_HEADER), ("vco_tuning_extracted.csv", TUNING_HEADER),
+    ("vco_noise.csv", VCO_NOISE_HEADER),
 ])
 def test_every_table_holds_the_columns_that_loop_reads(name, header):
     found = header_of(name)
@@ -650,7 +655,7 @@ def key_set(rows, columns):
 def test_mos_tables_cover_every_corner_length_and_bias(name):
     _, rows = read_table(name)
     expected = set(itertools.product(("tt", "ss", "ff"), (-40.0, 27.0, 125.0), (2.0,),
-                                     (0.15, 0.5, 1.0, 2.0, 4.0), (0.1, 0.45, 0.9, 1.35, 1.8),
+                                     (0.15, 0.5, 1.0, 2.0, 4.0), (0.1, 0.2, 0.3, 0.45, 0.9, 1.35, 1.8),
                                      tuple(round(0.025 * step, 3) for step in range(73))))
     assert key_set(rows, MOS_HEADER[:6]) == expected
     assert len(rows) == len(expected)
@@ -758,3 +763,236 @@ def test_a_work_folder_that_is_a_file_fails(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert done.stderr.strip() == f"mach-skew: {blocker}: not a folder"
+
+
+# VCO noise
+
+VCO_SIZES = {"vco_pi_w": 24, "vco_pi_nf": 4, "vco_ni_w": 12, "vco_ni_nf": 2, "vco_inv_l": 0.15, "vco_vi_w": 8,
+             "vco_vi_nf": 2, "vco_vi_l": 0.5, "vco_rdeg_l": 0.8, "vco_floor_w": 3, "vco_floor_l": 2,
+             "vco_rfloor_l": 0.8, "vco_cap_w": 9, "vco_cap_nf": 2, "vco_cap_l": 2}
+PARAMETER_TEXT = "# VCO\n" + "".join(f"set {name} {value}\n" for name, value in VCO_SIZES.items()) + "set lpf_c1_units 79\n"
+
+
+def parameter_file(tmp_path, old="", new=""):
+    assert old in PARAMETER_TEXT
+    path = tmp_path / "pll_params.tcl"
+    path.write_text(PARAMETER_TEXT.replace(old, new, 1))
+    return path
+
+
+def test_parameter_reader_takes_the_names_asked_for(tmp_path):
+    sizes = characterise.vco_sizes(parameter_file(tmp_path))
+    assert sizes == VCO_SIZES
+    assert isinstance(sizes["vco_pi_nf"], int)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("set vco_vi_l 0.5\n", "", "no 'set vco_vi_l'"),
+    ("set vco_vi_l 0.5", "set vco_vi_l half", "'vco_vi_l' is not a number: 'half'"),
+    ("set vco_vi_l 0.5", "set vco_vi_l 0", "must be a positive number"),
+    ("set vco_vi_l 0.5", "set vco_vi_l -0.5", "must be a positive number"),
+    ("set vco_vi_l 0.5", "set vco_vi_l nan", "must be a positive number"),
+    ("set vco_vi_l 0.5", "set vco_vi_l 0.5 um", "not a 'set NAME VALUE' line"),
+    ("set lpf_c1_units 79", "lpf_c1_units = 79", "not a 'set NAME VALUE' line"),
+    ("set lpf_c1_units 79", "set vco_vi_l 0.6", "'vco_vi_l' is set twice"),
+    ("set vco_vi_nf 2", "set vco_vi_nf 2.5", "whole number of fingers"),
+])
+def test_a_garbled_parameter_file_is_refused_in_one_line(tmp_path, old, new, message):
+    with pytest.raises(InputError, match=message) as caught:
+        characterise.vco_sizes(parameter_file(tmp_path, old, new))
+    assert "\n" not in str(caught.value)
+
+
+def test_a_missing_parameter_file_is_refused(tmp_path):
+    with pytest.raises(InputError, match="no such file"):
+        characterise.vco_sizes(tmp_path / "absent.tcl")
+
+
+def test_fingered_devices_carry_xschem_diffusion():
+    line = characterise.device_line("xm1", "d", "g", "s", "nfet_01v8", 8, 0.5, 2, "0")
+    # two fingers of 4 um: one shared drain, two outer sources
+    assert "d g s 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16" in line
+    single = characterise.device_line("xm0", "d", "g", "0", "nfet_01v8", 2, 1)
+    assert "d g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" in single
+
+
+def test_ring_excess_of_a_stage_at_the_bound():
+    temp_c, power, current = 27, 200e-6, 100e-6
+    at_bound = 2 * current**2 * 7.33 * 1.380649e-23 * 300.15 / power
+    assert characterise.ring_excess(at_bound, current, power, temp_c) == pytest.approx(1)
+    assert characterise.ring_excess(2 * at_bound, current, power, temp_c) == pytest.approx(2)
+    assert characterise.ring_excess(at_bound, 2 * current, power, temp_c) == pytest.approx(0.25)
+
+
+def vco_noise_plots(path, current=1e-3, output=1e-11, referred=1e-8, frequencies=characterise.DECADES_HZ):
+    point = {"i(current)": [current]}
+    point.update({f"{value}_{branch}": [1e-4] for branch in characterise.BRANCH_DEVICES
+                  for value in characterise.BRANCH_VALUES})
+    text = ascii_plot("Operating Point", point)
+    text += ascii_plot("Noise Spectral Density Curves", {
+        "frequency": list(frequencies), "onoise_spectrum": [output] * len(frequencies),
+        "inoise_spectrum": [referred] * len(frequencies)})
+    path.write_text(text)
+    return path
+
+
+def test_vco_noise_reader_squares_the_spectra(tmp_path):
+    values = characterise.vco_noise_values(vco_noise_plots(tmp_path / "vconoise.raw"))
+    assert values["current"] == pytest.approx(1e-3)
+    assert values["onoise_spectrum"][1e6] == pytest.approx(1e-22)
+    assert values["inoise_spectrum"][1e4] == pytest.approx(1e-16)
+
+
+def test_vco_noise_reader_fails_on_other_frequencies(tmp_path):
+    raw = vco_noise_plots(tmp_path / "vconoise.raw", frequencies=[2 * hertz for hertz in characterise.DECADES_HZ])
+    with pytest.raises(spice.SpiceError, match="Hz, expected"):
+        characterise.vco_noise_values(raw)
+
+
+def test_vco_noise_reader_fails_without_its_spectrum(tmp_path):
+    raw = tmp_path / "vconoise.raw"
+    raw.write_text(ascii_plot("Operating Point", {"i(current)": [1e-3]}))
+    with pytest.raises(spice.SpiceError, match="1 plots, expected 2"):
+        characterise.vco_noise_values(raw)
+
+
+def test_vco_noise_row_refuses_a_dead_pull_down(tmp_path):
+    tt = spice.read_corners(LIMITS)[0]
+    values = characterise.vco_noise_values(vco_noise_plots(tmp_path / "vconoise.raw"))
+    dead = dict(values, current=0.0)
+    with pytest.raises(spice.SpiceError, match="draws no current"):
+        characterise.vco_noise_row(tt, 0.9, 50e-6, values, dead, "vconoise tt")
+
+
+def project_for_vconoise(tmp_path, tuning=None, parameters=PARAMETER_TEXT):
+    """A project folder with what the vconoise kind reads and nothing that it writes."""
+    for folder in ("signoff", "design", "data"):
+        (tmp_path / folder).mkdir()
+    shutil.copy(LIMITS, tmp_path / "signoff" / "pll.limits.toml")
+    shutil.copy(ROOT / "design" / "converter.toml", tmp_path / "design" / "converter.toml")
+    (tmp_path / "design" / "pll_params.tcl").write_text(parameters)
+    table = DATA / "vco_tuning_extracted.csv"
+    (tmp_path / "data" / "vco_tuning_extracted.csv").write_text(tuning if tuning is not None else table.read_text())
+    return tmp_path
+
+
+def cut_tuning(corner, above_v):
+    """The extracted tuning table with a corner's points above a control voltage marked stopped."""
+    lines = (DATA / "vco_tuning_extracted.csv").read_text().splitlines()
+    kept = lines[:2]
+    for line in lines[2:]:
+        fields = line.split(",")
+        if fields[0] == corner and float(fields[5]) > above_v:
+            fields[6:] = ["0", fields[7], "stopped"]
+        kept.append(",".join(fields))
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("tuning, parameters, message", [
+    (cut_tuning("ss_cold", 0.9), PARAMETER_TEXT, "corner ss_cold: the tuning curve never rises through 200 MHz"),
+    ("".join(line + "\n" for line in (DATA / "vco_tuning_extracted.csv").read_text().splitlines()
+             if not line.startswith("ff_hot,")), PARAMETER_TEXT, "no corner ff_hot"),
+    (None, PARAMETER_TEXT.replace("set vco_rdeg_l 0.8\n", ""), "no 'set vco_rdeg_l'"),
+    (None, PARAMETER_TEXT.replace("set vco_cap_l 2", "set vco_cap_l 2u"), "'vco_cap_l' is not a number"),
+])
+def test_vconoise_refuses_bad_inputs_before_any_run(tmp_path, tuning, parameters, message):
+    project = project_for_vconoise(tmp_path, tuning, parameters)
+    line = one_line_error(run_tool("--only", "vconoise", "--out", "data", "--work", "work", cwd=project))
+    assert message in line
+    assert not (project / "data" / "vco_noise.csv").exists()
+    assert not (project / "work").exists()
+
+
+def test_vconoise_without_a_tuning_table_fails(tmp_path):
+    project = project_for_vconoise(tmp_path)
+    (project / "data" / "vco_tuning_extracted.csv").unlink()
+    line = one_line_error(run_tool("--only", "vconoise", "--out", "data", "--work", "work", cwd=project))
+    assert "vco_tuning_extracted.csv: no such file" in line
+
+
+def committed_noise_row(corner):
+    return committed("vco_noise.csv", corner=corner)
+
+
+@pytest.fixture
+def control_path_at_tt(worker):
+    """The tt control-path deck at the committed row's control voltage, with its operating point."""
+    kit = spice.kit_folder()
+    tt = spice.read_corners(LIMITS)[0]
+    row = committed_noise_row("tt")
+    sizes = characterise.vco_sizes(ROOT / "design" / "pll_params.tcl")
+    deck = characterise.vco_noise_deck(kit, tt, sizes, float(row["vctrl_v"]), "control")
+    worker.simulate("vconoise_control_tt", deck, outputs=(characterise.VCO_NOISE_RAW,))
+    return tt, sizes, row, characterise.vco_noise_values(worker.folder / characterise.VCO_NOISE_RAW)
+
+
+def test_the_control_path_reproduces_its_committed_row(control_path_at_tt):
+    tt, _, row, values = control_path_at_tt
+    referred = values["inoise_spectrum"]
+    assert float(row["control_ua"]) == pytest.approx(values["current"] * 1e6, rel=RERUN_TOLERANCE)
+    for column, hertz in (("control_ohm", 1e6), ("control_ohm_10khz", 1e4), ("control_ohm_100mhz", 1e8)):
+        assert float(row[column]) == pytest.approx(characterise.thermal_ohm(referred[hertz], 27),
+                                                   rel=RERUN_TOLERANCE), column
+
+
+def branch_by_hand(values, branch, resistance, temp_c, gammas):
+    """Noise current (A^2/Hz) and transconductance of a degenerated branch, its drain at AC ground.
+
+    The source follows through gm + gmbs + gds, so that sum degenerates the
+    branch; only gm is driven from the gate.
+    """
+    gm, gds, gmbs, current = (values[f"{value}_{branch}"] for value in ("gm", "gds", "gmbs", "id"))
+    ratios, factors = gammas
+    gamma = tables.interpolate(ratios, factors, gm / current, "nfet noise table")
+    follow = gm + gmbs + gds
+    four_kt = 4 * characterise.BOLTZMANN * (temp_c + characterise.KELVIN)
+    noise = four_kt * (gamma * gm + follow**2 * resistance) / (1 + follow * resistance) ** 2
+    return noise, gm / (1 + follow * resistance)
+
+
+def test_control_path_against_a_hand_calculation(control_path_at_tt, compare):
+    """R_eq = (i_v^2 + i_f^2) / (4 k T g^2) / 5 from the deck's own operating point, against its white floor.
+
+    At 1 MHz the kit's flicker noise still sets the figure, so the hand
+    calculation of channel and resistor noise is held against 100 MHz, and
+    the 1 MHz figure is only printed beside it.
+    """
+    tt, sizes, row, values = control_path_at_tt
+    passive = committed("passives.csv", corner="tt")
+
+    def resistance(length):
+        return float(passive["res_high_po_0p35_end_ohm"]) + float(passive["res_high_po_0p35_ohm_per_sq"]) * length / 0.35
+
+    noise_table = DATA / "mos_noise_nfet_01v8.csv"
+    gamma_v, _ = tables.read_gamma(noise_table, sizes["vco_vi_l"])
+    gamma_f, _ = tables.read_gamma(noise_table, sizes["vco_floor_l"])
+    noise_v, g_v = branch_by_hand(values, "v", resistance(sizes["vco_rdeg_l"]), 27, gamma_v[("tt", 27.0)])
+    noise_f, _ = branch_by_hand(values, "f", resistance(sizes["vco_rfloor_l"]), 27, gamma_f[("tt", 27.0)])
+    four_kt = 4 * characterise.BOLTZMANN * (27 + characterise.KELVIN)
+    hand_ohm = (noise_v + noise_f) / (four_kt * g_v**2) / characterise.STAGES
+    hand_g = characterise.STAGES * g_v
+
+    white = float(row["control_ohm_100mhz"])
+    compare("VCO control path R_eq, tt, white", f"{hand_ohm:.0f} (hand, from the .op)", f"{white:.0f}", "ohm",
+            "within 15 %")
+    compare("VCO control path g, tt", f"{hand_g * 1e3:.3f} (hand)", f"{float(row['control_g_s']) * 1e3:.3f}", "mS",
+            "within 5 %")
+    compare("VCO control path R_eq at 1 MHz, tt", f"{hand_ohm:.0f} (hand, white only)", row["control_ohm"], "ohm",
+            "flicker; printed, never asserted")
+    assert white == pytest.approx(hand_ohm, rel=0.15)
+    assert float(row["control_g_s"]) == pytest.approx(hand_g, rel=0.05)
+    # the flicker noise shows as a rise towards low frequencies
+    assert float(row["control_ohm_10khz"]) > float(row["control_ohm"]) > white
+
+
+def test_vco_noise_table_has_the_five_spec_corners_at_their_lock_points():
+    _, rows = read_table("vco_noise.csv")
+    corners = spice.read_corners(LIMITS)
+    assert [(row["corner"], row["process"], float(row["temp_c"])) for row in rows] == \
+        [(corner.name, corner.process, corner.temp_c) for corner in corners]
+    points = characterise.lock_points(DATA / "vco_tuning_extracted.csv", corners, 200e6)
+    for row in rows:
+        control, supply = points[row["corner"]]
+        assert float(row["vctrl_v"]) == pytest.approx(control, abs=1e-5)
+        assert float(row["supply_ua"]) == pytest.approx(supply * 1e6, rel=1e-5)
+    assert len(tables.read_vco_noise(DATA / "vco_noise.csv")) == 5

@@ -29,8 +29,8 @@ def review_loop(icp=20e-6, kvco=200e6, crossover=1e6, margin=60):
     return phase.Loop(icp, kvco, flt, 16, 12.5e6)
 
 
-def design_from(folder, vco=loop_tables.VCO, choices=None):
-    paths = loop_tables.write_all(folder, vco)
+def design_from(folder, vco=loop_tables.VCO, choices=None, **noise):
+    paths = loop_tables.write_all(folder, vco, **noise)
     converter = load(CONVERTER)
     choices = choices or load_choices(CONVERTER)
     nfet, _, _ = tables.read_sweeps(paths["nfet"], choices.bias_diode_l_um, 0.9)
@@ -38,7 +38,8 @@ def design_from(folder, vco=loop_tables.VCO, choices=None):
     gamma_p, _ = tables.read_gamma(paths["noise_pfet"], choices.pump_mirror_l_um)
     return loop_design.design_loop(
         converter, converter_budget(converter), choices, loop_design.read_spec(SPEC),
-        tables.read_tuning(paths["tuning"]), tables.read_passives(paths["passives"]), nfet, gamma_n, gamma_p)
+        tables.read_tuning(paths["tuning"]), tables.read_passives(paths["passives"]), nfet, gamma_n, gamma_p,
+        tables.read_vco_noise(paths["vco_noise"]))
 
 
 # the review's worked values
@@ -269,7 +270,8 @@ def verdicts_for(capacitance=70e-12, **changes):
     vco = loop_design.VcoPoint(0.9, 200e6, 100e6, 300e6, 100e-6)
     result = loop_design.CornerResult(
         corner=corner, vco=vco, r_factor=1, c_factor=1, bias=1, crossover=1e6, margin_deg=60,
-        sampled=phase.Sampled(1.03e6, 56), resistor_s=2e-12, ring_s=3e-12, pump_s=0.5e-12,
+        sampled=phase.Sampled(1.03e6, 56), resistor_s=2e-12, control_ohm=4000, control_ceiling_ohm=5000,
+        ring_s=3e-12, pump_s=0.5e-12,
         static_s=-6e-12, ripple=phase.Ripple(-100, 1e-15, 1e-16),
         lock={"above": (2e-6, 0.0, True), "below": (2e-6, 0.0, True)})
     for key, value in changes.items():
@@ -302,6 +304,9 @@ def verdicts_for(capacitance=70e-12, **changes):
     ({"static_s": -59.999e-12}, "static phase error", True),
     ({"lock": {"above": (4.001e-6, 0.0, True), "below": (1e-6, 0.0, True)}}, "lock time, preset above", False),
     ({"lock": {"above": (3.999e-6, 0.0, False), "below": (1e-6, 0.0, True)}}, "lock time, preset above", True),
+    ({"control_ohm": 5000.001}, "control path", False),
+    ({"control_ohm": 4999.999}, "control path", True),
+    ({"control_ceiling_ohm": 3999.999}, "control path", False),
     ({"ring_s": 4.001e-12}, "ring jitter at the VCO's power", False),
     ({"pump_s": 1.001e-12}, "pump jitter", False),
     ({"capacitance": 90.002e-12}, "C1 + C2 in the MIM area", False),
@@ -409,6 +414,7 @@ def test_limits_file_without_a_row_is_refused(tmp_path):
     ("resistor_ps = 3.0", "resistor_ps = 0", "positive"),
     ("pump_ps = 1.0", "pump_ps = 1.0\nextra = 1", "unknown key 'extra'"),
     ("[noise]", "[noise_shares]", "missing table \\[noise\\]"),
+    ("pump_ps = 1.0", "pump_ps = 1.0\nring_excess_db = 3.0", "unknown key 'ring_excess_db'"),
 ])
 def test_bad_loop_choices_are_refused(tmp_path, old, new, message):
     with pytest.raises(InputError, match=message):
@@ -424,7 +430,8 @@ def run_tool(*arguments, cwd=ROOT):
 
 def table_arguments(paths):
     return ["--tuning", paths["tuning"], "--passives", paths["passives"], "--nfet", paths["nfet"],
-            "--noise-nfet", paths["noise_nfet"], "--noise-pfet", paths["noise_pfet"]]
+            "--noise-nfet", paths["noise_nfet"], "--noise-pfet", paths["noise_pfet"],
+            "--vco-noise", paths["vco_noise"]]
 
 
 def test_loop_command_prints_every_corner(tmp_path):
@@ -491,7 +498,7 @@ def test_a_vco_of_180_to_250_mhz_per_v_closes_the_loop(tmp_path):
     paths = {"tuning": ROOT / "tests" / "cases" / "loop" / "target_vco_tuning.csv",
              "passives": ROOT / "data" / "passives.csv", "nfet": ROOT / "data" / "mos_nfet_01v8.csv",
              "noise_nfet": ROOT / "data" / "mos_noise_nfet_01v8.csv",
-             "noise_pfet": ROOT / "data" / "mos_noise_pfet_01v8.csv"}
+             "noise_pfet": ROOT / "data" / "mos_noise_pfet_01v8.csv", "vco_noise": ROOT / "data" / "vco_noise.csv"}
     done = run_tool("loop", CONVERTER, *table_arguments(paths), "--json")
     assert done.returncode == 0, done.stderr
     verdicts = json.loads(done.stdout)["verdicts"]
@@ -624,3 +631,134 @@ def test_faster_reference_shortens_the_period_under_the_sweep(tmp_path):
     done = run_tool("loop", path, *table_arguments(paths))
     assert done.returncode == 2
     assert "longer than the 76.9231 ns reference period" in done.stderr
+
+
+# the VCO noise table
+
+def vco_noise_text(tmp_path):
+    return loop_tables.write_vco_noise(tmp_path / "vco_noise.csv").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (",3000.0,", ",three thousand,", "'control_ohm' is not a number"),
+    (",3000.0,", ",inf,", "'control_ohm' is not finite"),
+    (",3000.0,", ",nan,", "'control_ohm' is not finite"),
+    (",3000.0,", ",-3000.0,", "corner tt has a 'control_ohm' that is not positive"),
+    (",3000.0,", ",0.0,", "corner tt has a 'control_ohm' that is not positive"),
+    ("0.0012,3000.0", "-0.0012,3000.0", "'control_g_s' that is not positive"),
+    (",170,1.7e-23,94", ",-170,1.7e-23,94", "'stage_ua' that is not positive"),
+    ("170,1.7e-23,94", "170,-1.7e-23,94", "'stage_a2_per_hz' that is not positive"),
+    (",3.0\nss_cold", ",nan\nss_cold", "'ring_excess_db' is not finite"),
+    ("ring_excess_db", "excess_db", "no column 'ring_excess_db'"),
+    (loop_tables.MARK, "# the VCO's noise", "generator"),
+    (",3.0\nss_cold", ",3.0,1\nss_cold", "fields"),
+])
+def test_garbled_vco_noise_table_is_refused(tmp_path, old, new, message):
+    text = vco_noise_text(tmp_path)
+    assert old in text
+    path = tmp_path / "garbled.csv"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(InputError, match=message) as caught:
+        tables.read_vco_noise(path)
+    assert "\n" not in str(caught.value)
+
+
+def test_a_negative_ring_excess_is_a_measurement(tmp_path):
+    """A dB ratio may be negative; the loop takes it as it stands."""
+    path = loop_tables.write_vco_noise(tmp_path / "vco_noise.csv", excess_db=dict(loop_tables.RING_EXCESS_DB, tt=-0.5))
+    assert tables.read_vco_noise(path)["tt"].ring_excess_db == -0.5
+
+
+def test_vco_noise_corner_listed_twice_is_refused(tmp_path):
+    text = vco_noise_text(tmp_path)
+    path = tmp_path / "twice.csv"
+    path.write_text(text + text.splitlines()[2] + "\n")
+    with pytest.raises(InputError, match="corner tt is listed twice"):
+        tables.read_vco_noise(path)
+
+
+def test_missing_vco_noise_table_is_refused_by_the_command(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    paths["vco_noise"] = tmp_path / "absent.csv"
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 2 and done.stdout == ""
+    assert done.stderr.strip() == f"mach-skew: {tmp_path / 'absent.csv'}: no such file"
+
+
+def test_vco_noise_table_without_a_specification_corner_is_refused(tmp_path):
+    control = {name: ohm for name, ohm in loop_tables.CONTROL_OHM.items() if name != "ff_cold"}
+    with pytest.raises(InputError, match="the VCO noise table has no corner ff_cold"):
+        design_from(tmp_path, control_ohm=control)
+
+
+def test_vco_noise_table_of_another_temperature_is_refused(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    paths["vco_noise"].write_text(paths["vco_noise"].read_text().replace("ss_hot,ss,125,", "ss_hot,ss,100,"))
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 2
+    assert "the VCO noise table's corner ss_hot is ss 100 C" in done.stderr
+
+
+# the loop's use of the VCO noise table
+
+@pytest.fixture(scope="module")
+def reference_design(tmp_path_factory):
+    return design_from(tmp_path_factory.mktemp("reference"))
+
+
+def ceilings(design):
+    return {r.corner.name: r.control_ceiling_ohm for r in design.results}
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+@pytest.mark.parametrize("scale, met", [(1 + 1e-6, False), (1 - 1e-6, True)])
+def test_control_path_just_past_its_ceiling(tmp_path, reference_design, corner, scale, met):
+    ceiling = ceilings(reference_design)[corner]
+    design = design_from(tmp_path, control_ohm=dict(loop_tables.CONTROL_OHM, **{corner: ceiling * scale}))
+    assert ceilings(design)[corner] == pytest.approx(ceiling, rel=1e-9)
+    verdicts = {v.corner: v for v in design.verdicts if v.item == "control path"}
+    assert set(verdicts) == {name for name, _, _ in loop_tables.CORNERS}
+    assert verdicts[corner].met is met
+    assert verdicts[corner].value == f"{ceiling * scale / 1e3:.2f} kOhm"
+    assert all(v.met for name, v in verdicts.items() if name != corner)
+
+
+@pytest.mark.parametrize("loud, quiet", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_least_control_path_margin_in_both_orders(tmp_path, reference_design, loud, quiet):
+    limits = ceilings(reference_design)
+    control = {name: 0.1 * limit for name, limit in limits.items()}
+    control[loud], control[quiet] = 0.6 * limits[loud], 0.5 * limits[quiet]
+    design = design_from(tmp_path, control_ohm=control)
+    assert design.picks["least control-path margin"] == loud
+    assert "control path: " in "\n".join(loop_design.report_lines(design, ("converter", "tuning")))
+
+
+@pytest.mark.parametrize("noisy", ["ss_hot", "ff_cold"])
+def test_ring_takes_each_corner_own_excess(tmp_path, reference_design, noisy):
+    design = design_from(tmp_path, excess_db=dict(loop_tables.RING_EXCESS_DB, **{noisy: 13.0}))
+    before = {r.corner.name: r.ring_s for r in reference_design.results}
+    for result in design.results:
+        factor = math.sqrt(10) if result.corner.name == noisy else 1.0
+        assert result.ring_s == pytest.approx(before[result.corner.name] * factor, rel=1e-6), result.corner.name
+    # ten times the power at one corner outweighs any spread of the ceilings
+    assert design.picks["most ring power"] == noisy
+    loud = next(r for r in design.results if r.corner.name == noisy)
+    power = phase.ring_power(loud.ring_white_fm_max, loud.corner.temp_k, F_VCO, 13.0)
+    assert design.ring_power_w == pytest.approx(power, rel=1e-9)
+
+
+def test_loop_command_prints_the_control_path(tmp_path):
+    paths = loop_tables.write_all(tmp_path)
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    assert done.returncode == 0, done.stderr
+    rows = [line for line in done.stdout.splitlines() if " control path " in f" {line} " and line.startswith("met")]
+    assert len(rows) == len(loop_tables.CORNERS)
+    assert "3.00 kOhm" in next(row for row in rows if " tt " in row)
+
+    done = run_tool("loop", CONVERTER, *table_arguments(paths), "--json")
+    figures = json.loads(done.stdout)
+    assert figures["corners"]["tt"]["control_path_ohm"] == 3000.0
+    assert figures["corners"]["tt"]["ring_excess_db"] == 3.0
+    verdicts = [v for v in figures["verdicts"] if v["item"] == "control path"]
+    assert [v["corner"] for v in verdicts] == [name for name, _, _ in loop_tables.CORNERS]
+    assert all(v["met"] for v in verdicts)

@@ -1,0 +1,338 @@
+Sizes
+=====
+
+``mach-skew size`` turns the loop's pump current and filter into the sizes of
+the bias cell, the pump's mirrors and the loop filter, and writes them with the
+hand-sized parts into ``design/pll_params.tcl``. xschem evaluates that file in
+device properties and the Magic scripts source it, so both views of every cell
+carry the same numbers. ``mach-skew design`` runs the budget, the loop and the
+sizes in one go and prints all three reports, and ``make params`` runs it on
+the converter file of the project:
+
+.. code-block:: sh
+
+   mach-skew size design/converter.toml --out /tmp/pll_params.tcl   # size tables, then the file
+   mach-skew size design/converter.toml --json                       # the same figures in SI units
+   make params                                                       # mach-skew design into design/pll_params.tcl
+
+Besides the tables that the loop reads, the sizes come from the nfet and pfet
+sweeps (``data/mos_nfet_01v8.csv``, ``data/mos_pfet_01v8.csv``, rows of
+W = 2 µm), the resistor's end resistance and the MIM's perimeter density in
+``data/passives.csv``, and the Pelgrom coefficients of
+``data/pelgrom_fit.csv``. Every size is set at tt 27 °C. A bad input file or a
+choice that clashes with the loop's stops the tool with one line on stderr and
+exit status 2, and then no parameter file is written. A rule that the design
+misses, such as the MIM area, is printed as MISSED and the file is still
+written.
+
+.. list-table:: The sizing choices, in the [size] table of design/converter.toml
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+     - Default
+   * - bias_reference_ua
+     - reference current aimed at, before it is rounded to whole copies of a diode finger
+     - 15
+   * - bias_diode_fingers
+     - fingers of the bias diode, a whole number of at least 1
+     - 2
+   * - bias_res_pieces
+     - pieces of the bias resistor in series, as ``xschem/bias.sch`` draws them
+     - 4
+   * - pump_mirror_gm_over_id
+     - gm/Id of the DN sink, equal to [loop] bias_gm_over_id
+     - 10
+   * - pump_up_gm_over_id
+     - gm/Id of the UP source and its reference
+     - 13
+   * - pump_up_finger_um
+     - widest finger of the UP source and its reference, at least 0.42 µm
+     - 12
+   * - pump_random_mismatch_pct
+     - most random mismatch of each mirror pair, 1σ
+     - 1.0
+   * - mirror_vds_v
+     - drain voltage at which the cascoded mirrors' output conductance is read
+     - 0.45
+   * - lpf_unit_um
+     - side of the square MIM unit, 2 to 30 µm as the kit's generator allows
+     - 20
+   * - lpf_res_pieces
+     - pieces of the filter resistor in series, as ``xschem/lpf.sch`` draws it
+     - 1
+   * - lpf_res_piece_um
+     - longest res_high_po_0p35 piece allowed, for both resistors, at least 0.5 µm
+     - 20
+
+[noise] pump_gm_over_id must be at least the larger of the two pump gm/Id,
+because the loop takes the pump's channel noise at that value. The pump's
+output range is the loop's control range, 0.4 to 1.4 V.
+
+Bias
+----
+
+The bias cell is a res_high_po_0p35 resistor from VDD into a diode-connected
+nfet. The diode sits at [loop] bias_gm_over_id and bias_diode_l_um, on the
+same nfet sweep that the loop reads for I_cp's spread over the corners (at a
+drain voltage of 0.9 V, near the diode's own V_GS). The sweep gives V_GS and
+the current density where gm/Id falls through 10.
+
+The diode is drawn in bias_diode_fingers equal fingers, and the pump's DN sink,
+its replica and the cascode-bias sink are whole copies of one such finger,
+never one wide device. The kit's current density grows with width, and in the
+ngspice check below one DN sink of the same total width carried about 10 % more
+than the copies. The number of copies is
+
+.. math::
+
+   n = \mathrm{round}\left(\frac{I_{cp} \cdot \mathrm{fingers}}{I_{ref,aim}}\right)
+
+rounded half up and at least 1. Each finger then carries I_cp / n and the
+reference becomes fingers × I_cp / n. For example, 60 µA and two fingers give
+n = 8, 7.5 µA a finger and I_ref = 15 µA. The finger's width is its current
+over the density, rounded to the grid.
+
+The resistor carries the reference with the rest of the supply across it,
+R = (VDD − V_GS) / I_ref. It is drawn in exactly bias_res_pieces equal pieces,
+because ``xschem/bias.sch`` draws it as the vector ``Rref[3:0]``. A piece of
+length l has the sheet resistance times l / 0.35 µm plus one end resistance,
+which is the characterised intercept (963 Ω at tt), so the piece length follows
+from the target. A target under the ends' own resistance is refused.
+
+Pump mirrors
+------------
+
+The DN sink mirrors ``nbias`` at the diode's length and gm/Id. The UP source
+and its reference run at pump_up_gm_over_id, which leaves the UP side more
+headroom at the top of the control range.
+
+Each mirror output is cascoded by a device of its own width and length, so its
+output conductance is g_ds1 g_ds2 / g_m2. With both devices at the same gm/Id
+this is I (g_ds/I_d)² / (g_m/I_d), and the table's g_ds/I_d at mirror_vds_v
+gives it without knowing the width. When vctrl moves 0.5 V from the middle of
+its range, the UP current falls and the DN current rises by their output
+conductances, so the UP/DN mismatch there is
+
+.. math::
+
+   \frac{(g_{out,p} + g_{out,n}) \cdot 0.5\,\mathrm{V}}{I_{cp}}
+
+which must stay under [loop] updn_mismatch_pct at the corner where it is
+largest. The tables give g_ds/I_d at each corner's process and temperature at
+the same gm/Id.
+
+Random mismatch is taken from the Pelgrom fit for a pair of equal devices,
+
+.. math::
+
+   \frac{\sigma_I}{I} = \sqrt{2} \, \frac{\sqrt{(g_m/I_d \cdot A_{vt})^2 + A_\beta^2}}{\sqrt{W L}}
+
+and each pair (DN sink with its replica, UP reference with the UP source) must
+stay under pump_random_mismatch_pct. The bias diode's own mismatch is common
+to UP and DN, so it does not enter.
+
+The DN sink copies the bias diode and so has its length. If the sink fails
+either rule at that length, the tool stops and names the length the sink
+would need, because [loop] bias_diode_l_um and the [size] choices are then
+inconsistent. The UP source and its reference take the shortest pfet length of
+the table that meets both rules with the sink as it is, and their width is I_cp
+over the pfet's current density there. A length at which some corner never
+reaches pump_up_gm_over_id is skipped, and the report lists it with the
+reason. When every length is skipped, the tool stops. The report also lists
+every length tried.
+
+The UP width is split into ceil(W / pump_up_finger_um) equal fingers, so
+240 µm with 12 µm fingers is 20 fingers of 12 µm, and a hair more is 21 fingers
+of 11.43 µm. The file gives the width of one finger and the count.
+
+The cascodes and the steering switches were drawn for 60 µA (``doc/cp.rst``)
+and scale with I_cp / 60 µA from those widths (4, 6, 4 and 8 µm), so at 100 µA
+the nfet cascode is 6.665 µm on the grid. The buffer's nfet tail is one device
+of two diode fingers' width, and its pfet tail is the whole number of UP
+fingers nearest 12 µA, at least one.
+
+Loop filter
+-----------
+
+R is built from exactly lpf_res_pieces equal res_high_po_0p35 pieces, as
+``xschem/lpf.sch`` draws it, and the piece length follows from R as for the
+bias resistor. C1 and C2 are whole numbers of square MIM units. One unit of
+side s is s² times the area density plus 4s times the perimeter density,
+0.8121 pF for 20 µm at tt, and each capacitor is rounded to the nearest unit.
+The drawn MIM area, units times s², is judged against [loop] mim_area_um2.
+
+Verdicts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+   * - bias resistor piece, filter resistor piece
+     - at least 0.5 µm, the kit's shortest res_high_po piece
+   * - longest resistor piece
+     - the longer of the two pieces at most lpf_res_piece_um
+   * - narrowest device
+     - at least 0.42 µm, the kit's narrowest fet
+   * - pump lengths as the noise estimate's
+     - both pump mirror lengths within 10 % of [noise] pump_mirror_l_um
+   * - C1 + C2 units in the MIM area
+     - at most [loop] mim_area_um2
+
+The parameter file
+------------------
+
+The file begins with a line that names the generator and the converter and
+tuning files it came from, and it must not be edited. Lengths and widths are
+rounded to the 0.005 µm grid and printed with three decimals. A device drawn in
+fingers is given by the width of one finger and the count. The file holds no
+date, so a second run writes the same bytes, and an unchanged file is left
+alone so that make does not rebuild the netlists and layouts. The file is
+written to a temporary name beside it and renamed.
+
+.. list-table:: Computed parameters, with the values at I_cp = 60 µA from the run below
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+     - Value
+   * - bias_res_l, bias_res_pieces
+     - length of each bias resistor piece (µm) and the number of pieces
+     - 16.605, 4
+   * - bias_diode_w, bias_diode_l, bias_diode_nf
+     - bias diode finger (µm) and its fingers
+     - 3.385, 2.000, 2
+   * - cp_dn_w, cp_dn_l, cp_dn_fingers
+     - one finger of the DN sink and its replica, and their copies
+     - 3.385, 2.000, 8
+   * - cp_up_w, cp_up_l, cp_up_fingers
+     - one finger of the UP source and its reference, and their fingers
+     - 11.695, 1.000, 10
+   * - cp_bias_sink_w
+     - cascode-bias sink, one finger at cp_dn_l
+     - 3.385
+   * - cp_buf_ntail_w, cp_buf_ptail_fingers
+     - buffer's nfet tail at cp_dn_l, and its pfet tail in UP fingers
+     - 6.770, 2
+   * - cp_ncas_w, cp_pcas_w, cp_nswitch_w, cp_pswitch_w
+     - cascode and switch fingers, scaled with I_cp
+     - 4.000, 6.000, 4.000, 8.000
+   * - lpf_res_l, lpf_res_pieces
+     - length of each filter resistor piece (µm) and the number of pieces
+     - from the loop's R
+   * - lpf_unit_um, lpf_c1_units, lpf_c2_units
+     - side of one MIM unit (µm) and the units of C1 and C2
+     - from the loop's C1 and C2
+
+The other pump devices, the bias cell's filter capacitor and the VCO are sized
+by hand and appear in the template as literal lines under their own comments.
+mach-skew size writes no VCO size.
+
+Figures of the present tables
+-----------------------------
+
+The values above come from ``size.size`` on the device, passive and Pelgrom
+tables of commit 7d18a35, with the work tree's ``design/converter.toml``
+(bias_diode_l_um = 2) and I_cp set to 60 µA, as ``tests/test_mirrors.py``
+renders its file. ``mach-skew design design/converter.toml`` on the same work
+tree still reads the first VCO's tuning table, which sets I_cp to 146.4 µA and
+the filter to 1.457 kΩ, 407.7 pF and 31.5 pF. Those sizes miss the filter
+resistor's shortest piece (0.495 µm) and the MIM area (216,400 µm²) as well as
+the pump lengths.
+
+.. list-table:: Devices at tt 27 °C and I_cp = 60 µA
+   :header-rows: 1
+
+   * - Device
+     - Fingers × W/L (µm)
+     - Current (µA)
+     - σ (%)
+   * - bias diode
+     - 2 × 3.385/2
+     - 15.0
+     - 1.10 alone
+   * - DN sink and its replica
+     - 8 × 3.385/2 each
+     - 60.0
+     - 0.776 as a pair
+   * - UP reference and UP source
+     - 10 × 11.695/1 each
+     - 60.0
+     - 0.988 as a pair
+
+The bias diode sits at V_GS = 0.751 V, so the bias resistor is 69.94 kΩ, four
+pieces of 16.605 µm. The pfet table never reaches gm/Id = 13 at ff 125 °C for
+L = 0.15 µm, so that length is skipped. At 0.5 µm the UP pair has 1.91 % of
+random mismatch, so the UP side takes 1 µm. The output conductance leaves
+0.055 % of UP/DN mismatch at its worst corner, ff_cold, against 3 %, and the
+two pairs give 1.26 % of random UP/DN mismatch together. The verdict on the
+pump lengths is missed, because the UP side at 1 µm is not at [noise]
+pump_mirror_l_um = 2 µm, where the loop took the pump's channel noise.
+
+Checks
+------
+
+``tests/test_size.py`` holds hand calculations on synthetic tables for the bias
+diode and resistor, the copies and fingers, the mirrors, the resistor pieces
+and the unit counts. It has a case just past each rule (copies rounded half up,
+the UP split just past a multiple of the finger, the buffer's tail fingers, a
+UP length that stops just short of its gm/Id, output conductance, Pelgrom area
+of both mirrors, MIM area, the longest and the shortest resistor piece, the
+narrowest finger and scaled width, the half unit), the worst corner and the
+larger pump gm/Id picked in both orders, bad [size] keys and tables, bad --out
+paths, a failed write that must keep the old file, and the committed parameter
+file against a fresh ``mach-skew design design/converter.toml``.
+
+``tests/test_mirrors.py`` renders the parameter file at 60 µA and 150 µA on the
+committed tables and builds the bias cell and the pump's mirror paths as
+``xschem/bias.sch`` and ``xschem/cp.sch`` draw them. It reads which parameter
+sets each device's width, length and copies from the schematics, and it draws
+the resistor in the schematic's pieces, the diode in its fingers, the DN sink
+and its replica as cp_dn_fingers copies and the UP source and reference in
+cp_up_fingers fingers, with the cascodes and the cascode bias. Sources at 0.9 V
+stand in for the switches. The run is one ngspice operating point per current
+at tt 27 °C with the kit's models, one thread in its own run folder.
+
+I_ref rests on the resistor and V_GS alone, so it is held to 2 %. The copies
+with their drains at the diode's own V_DS get the same. f_c moves with I_cp,
+and the loop is centred with about 4 % to spare at either end of its window,
+so the currents as drawn are held to 3 % of I_cp.
+
+.. list-table:: ngspice at tt 27 °C, ``pytest tests/test_mirrors.py`` on the work tree at 7d18a35
+   :header-rows: 1
+
+   * - Circuit
+     - I_cp 60 µA
+     - I_cp 150 µA
+   * - bias resistor into its diode, against I_ref
+     - +0.4 %
+     - +0.4 %
+   * - DN copies at the diode's V_DS
+     - +0.4 %
+     - +0.4 %
+   * - DN sink as drawn
+     - −8.0 % (MISSED)
+     - −7.5 % (MISSED)
+   * - UP source as drawn
+     - −8.2 % (MISSED)
+     - −7.7 % (MISSED)
+   * - one DN device of the same total width
+     - +2.1 %
+     - +3.2 %
+
+Known limits
+------------
+
+The copies of the diode's finger carry exactly I_cp only at the diode's own
+V_DS. Behind its cascode the drawn DN sink sits at about 0.18 V, where an
+L = 2 µm finger carries about 8 % less, and the UP side copies the DN replica,
+so both pump currents land about 8 % low at tt. The tool takes no account of
+the mirror's drain voltage when it counts the copies, and reads the output
+conductance at mirror_vds_v = 0.45 V instead of the drawn 0.18 V (nfet) and
+0.24 V (pfet).
+
+The output conductance and the Pelgrom rule are taken at the same gm/Id at
+every corner, while the real mirrors follow the bias's current over the
+corners.
