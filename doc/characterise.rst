@@ -218,11 +218,15 @@ device noise decks. ``.noise`` referred to the vctrl source then gives the
 input-referred density, which the table gives as the resistance of the same
 thermal noise, R = v²/(4kT). ``control_ohm`` is taken at 1 MHz, where the loop
 is most sensitive, and the 10 kHz and 100 MHz figures are kept beside it.
-``control_g_s`` is dI/dvctrl, the ratio of output to input noise at 1 MHz. Note
-that this counts the noise of every stage's devices as if it acted all the
-time. A stage's pull-down sets the ring's timing only while that stage
-switches, and its noise is then already part of the ring stage's figure below,
-so the table overstates the control path.
+``control_g_s`` is dI/dvctrl, the ratio of output to input noise at 1 MHz.
+The deck holds every stage at its switching bias all the time. For noise that
+is slow against the VCO period, such as the devices' flicker noise in the loop's
+band, that is what the timing sees, because a stage's current matters at each
+of its transitions and a slow fluctuation is the same at all of them. The white
+part is different: a stage samples it only while it switches, and the ring
+stage's figure below counts it in full. The white floor of this table
+(``control_ohm_100mhz``) is therefore counted twice, once here and once in the
+ring, which errs on the safe side.
 
 The ring-stage deck is one stage with its input at VDD, so the pull-up is off
 and the pull-down on, and its output held at VDD/2 by the same sensing source
@@ -240,19 +244,15 @@ table's supply current at the lock point times VDD,
 inputs of that ratio. The model is a simple one, and a measured excess may come
 out below 0 dB. The loop takes it as it stands.
 
-The committed table comes from ``mach-skew characterise --only vconoise`` on
-the redrawn VCO's sizes as ``design/pll_params.tcl`` held them at the time of
-the run (``Mv`` 32/0.5 µm in 4 fingers over ``Rv`` of 3.2 µm, ``Mf`` 3/2 µm over
-``Rf`` of 0.8 µm, ``Mn`` 12/0.15 µm in 2 fingers) and the first VCO's extracted
-tuning table, which is the one at hand. Its supply current therefore belongs
-to another ring: the first VCO draws 50 to 63 µA at its lock point, while one
-pull-down of the redrawn stage alone carries 140 to 197 µA. The ring excess
-below is low for that reason, and the table must be made again once the
-redrawn VCO's extracted tuning table exists. ``tests/test_characterise.py``
-reruns the tt control-path deck against the committed row, so a table that no
-longer matches the parameter file fails there.
+The committed table comes from ``mach-skew characterise --only vconoise`` at
+commit f255b2d, on the redrawn VCO's sizes (``Mv`` 24/0.5 µm in 4 fingers over
+``Rv`` of 2.4 µm, ``Mf`` 3/2 µm over ``Rf`` of 0.8 µm, ``Mn`` 12/0.15 µm in 2
+fingers) and its own extracted tuning table from the same commit.
+``tests/test_characterise.py`` reruns the tt control-path deck against the
+committed row, so a table that no longer matches the parameter file fails
+there.
 
-.. list-table:: ``data/vco_noise.csv`` as committed
+.. list-table:: ``data/vco_noise.csv`` at f255b2d
    :header-rows: 1
 
    * - Corner
@@ -266,62 +266,62 @@ longer matches the parameter file fails there.
      - P (µW)
      - ring excess (dB)
    * - tt
-     - 0.868
-     - 9.79
-     - 287
-     - 4.03
-     - 0.778
-     - 166.4
-     - 9.51e-24
-     - 91.3
-     - −2.87
+     - 0.966
+     - 7.61
+     - 236
+     - 2.86
+     - 0.977
+     - 189.2
+     - 1.09e-23
+     - 743.1
+     - 5.71
    * - ss_cold
-     - 1.017
-     - 11.88
-     - 384
-     - 4.14
-     - 0.779
-     - 189.9
-     - 7.96e-24
-     - 90.8
-     - −3.72
+     - 1.160
+     - 9.09
+     - 306
+     - 2.90
+     - 0.978
+     - 224.2
+     - 9.06e-24
+     - 666.3
+     - 4.05
    * - ss_hot
-     - 0.903
-     - 8.35
-     - 193
-     - 4.54
-     - 0.678
-     - 139.7
-     - 1.01e-23
-     - 94.8
-     - −2.17
+     - 1.019
+     - 6.50
+     - 164
+     - 3.23
+     - 0.850
+     - 163.9
+     - 1.15e-23
+     - 763.0
+     - 6.08
    * - ff_cold
-     - 0.825
-     - 12.51
-     - 422
-     - 3.97
-     - 0.874
-     - 197.0
-     - 9.90e-24
-     - 90.5
-     - −3.10
+     - 0.843
+     - 10.27
+     - 357
+     - 3.03
+     - 1.045
+     - 203.2
+     - 1.11e-23
+     - 744.5
+     - 6.26
    * - ff_hot
-     - 0.811
-     - 7.44
-     - 180
-     - 3.86
-     - 0.804
-     - 151.9
-     - 1.23e-23
-     - 113.4
-     - −1.26
+     - 0.779
+     - 6.72
+     - 174
+     - 3.23
+     - 0.917
+     - 149.9
+     - 1.36e-23
+     - 901.1
+     - 8.30
 
-The control path is not white at 1 MHz. Its density still falls as about
-f^−0.85 there, close to the kit's flicker slope, and the 1 MHz figure is 1.8 to
-3.2 times the floor at 100 MHz. At tt the ``.noise`` contributions of one stage
-at 1 MHz put the flicker noise of ``Mv`` at 3.7 times its channel noise, and
-that of ``Mf`` at 2.5 times, and ``Mf``'s flicker noise is the largest single
-part. The flicker noise falls with the gate area of ``Mv`` and ``Mf``.
+The control path is not white at 1 MHz: at f255b2d the 1 MHz figure is 2.0 to
+3.4 times the floor at 100 MHz. The per-device split of one stage's ``.noise``
+was read once, on the earlier sizes at c837ee0 (``Mv`` 32/0.5 µm), where it put
+the flicker noise of ``Mv`` at 3.7 times its channel noise and that of ``Mf`` at
+2.5 times at 1 MHz, with ``Mf``'s flicker noise the largest single part. The
+flicker noise falls with the gate area of ``Mv`` and ``Mf``.
 
 
 Second opinions

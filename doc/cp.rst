@@ -45,22 +45,27 @@ Circuit
 ``Mup``, the cascode ``Mupc`` and the pair ``Msuv`` (gate ``upb``) and ``Msui``
 (gate ``up``).
 
-The reference of the UP side is a copy of the DN sink. ``Mrn`` and ``Mrnc`` are
-identical to ``Mdn`` and ``Mdnc`` and share their gates, so ``Mrn`` runs at the
-same drain voltage as ``Mdn`` and carries the same current. That current flows
+The reference of the UP side is fed by a copy of the DN sink. ``Mrn`` (the UP
+feed) and ``Mrnc`` are identical to ``Mdn`` and ``Mdnc`` and share their gates,
+so ``Mrn`` runs at the same drain voltage as ``Mdn`` and carries the same
+current. That current flows
 through the pfet cascode ``Mrpc`` and the pfet ``Mrp``, whose gate is tied to
 the drain of the cascode (a wide-swing cascode mirror). ``Mrp`` then sits at the
 same source-drain voltage as ``Mup``, and ``Mup`` copies it. Random mismatch
 aside, I_up equals I_dn as long as both cascodes stay in saturation, and any
 error of the bias cell moves both currents together.
 
-The cascode gates come from two small diodes. ``Mcn`` (gate ``nbias``) pulls
-about 7 µA through the pfet diode ``Mcp``, which gives ``vcasp``, and ``Mcm``
-mirrors ``Mcp`` into the nfet diode ``Mcd``, which gives ``vcasn``. The chain
-starts from ``nbias`` and has no loop, so it needs no start-up circuit. The
-diodes are sized so that the mirror devices sit at about 0.17 V (nfet) and
-0.22 V (pfet) at tt, the most that the 0.4 V of headroom at either end
-of the control range leaves once the cascode and the switch have their share.
+The cascode gates come from two small diodes. ``Mcn`` (gate ``nbias``), one
+copy of a bias diode finger, pulls about one finger's current (I_ref / 2)
+through the pfet diode ``Mcp``, which gives ``vcasp``, and ``Mcm`` mirrors
+``Mcp`` into the nfet diode ``Mcd``, which gives ``vcasn``. The chain starts
+from ``nbias`` and has no loop, so it needs no start-up circuit. The diodes
+were sized at the 60 µA pump so that the mirror devices sat at about 0.17 V
+(nfet) and 0.22 V (pfet) at tt, the most that the 0.4 V of headroom at either
+end of the control range leaves once the cascode and the switch have their
+share. They were kept for the 72 µA pump, and ``mach-skew size`` counts the DN
+sink's copies at a drain voltage of 0.2 V. The operating point of the drawn
+pump at 72 µA has not been printed node by node.
 
 Why the switches sit at the drains
 ----------------------------------
@@ -69,7 +74,7 @@ Switching a pump at the sources of its mirrors moves the source node by about
 0.5 V on every pulse and dumps the mirror's gate charge onto ``vctrl``. In the
 first plan that gave 22 fC for UP and 12 fC for DN per pulse at tt, and the
 10 fC difference cost about 500 ps of static phase error at 20 µA, against a
-budget of 60 ps × I_cp (3.6 fC at 60 µA) per reference cycle (DR2 in the
+budget of 60 ps × I_cp (4.3 fC at 72 µA) per reference cycle (DR2 in the
 design review). With the steering pair at the drain the mirrors and cascodes
 never switch. Only the switches' own channel and overlap charge reaches
 ``vctrl``, and the complementary gates of each pair cancel most of it.
@@ -77,12 +82,13 @@ never switch. Only the switches' own channel and overlap charge reaches
 At the ends of the range one switch of each pair runs with little gate drive:
 the DN nfet at 1.4 V and the UP pfet at 0.4 V. It then works as a source
 follower, and its common node settles wherever the switch carries the full
-current (0.8 V to 1.0 V for DN at 1.4 V, 0.8 V to 1.2 V for UP at 0.4 V, over
-the corners). Both
-switches of a pair see the same drive in the idle and the active state, so the
-node does not move when the current changes sides. The UP switches are 8 µm
-wide so that this node stays about 0.4 V below the UP cascode's source at
-0.4 V and ss −40 °C, where the pfets are weakest.
+current (0.8 V to 1.0 V for DN at 1.4 V and 0.8 V to 1.2 V for UP at 0.4 V
+over the corners, in the runs of the 60 µA pump). Both switches of a pair see
+the same drive in the idle and the active state, so the node does not move
+when the current changes sides. The UP switches were drawn 8 µm wide at 60 µA
+so that this node stays about 0.4 V below the UP cascode's source at 0.4 V and
+ss −40 °C, where the pfets are weakest. They scale with I_cp, as the cascodes
+do, so the current density is kept.
 
 The idle-node buffer
 --------------------
@@ -99,22 +105,24 @@ pfet pair of L = 1 µm therefore stops working below the middle of the range,
 and an nfet-pair amplifier with long pfet loads cannot reach 1.4 V. The pairs
 and the pfet loads are short (0.35 µm and 0.5 µm), and the pfet pair sits in
 an n-well of its own, tied to its sources, which removes its body effect. The
-short pair costs offset, which is harmless here: the bench sees at most about
-20 mV between ``idle`` and ``vctrl``.
+short pair costs offset, which is harmless here. The bench sees 12 mV to 19 mV
+between ``idle`` and ``vctrl`` over the corners (results below).
 
 The offset matters only through the capacitance of the two cascode drains. At
 each pulse those nodes move from ``idle`` to ``vctrl`` and back, and the net
 charge that ``vctrl`` delivers per pulse is about (C_up + C_dn) × offset. We
 estimate 10 fF to 20 fF on each drain (not extracted node by node), so 20 mV
-gives 0.4 fC to 0.8 fC. That is why the cascodes have narrow fingers (4 µm and
-6 µm) and why we kept the offset near 20 mV instead of accepting the 50 mV
-that the first buffer had in the schematic runs.
+gives 0.4 fC to 0.8 fC. That is why the cascodes have narrow fingers (4.8 µm
+and 7.2 µm at 72 µA) and why we kept the offset near 20 mV instead of accepting
+the 50 mV that the first buffer had in the schematic runs.
 
-The tails are 14 µA (nfet, from ``nbias``) and 12 µA (pfet, from ``pbias``),
-so the buffer can source or sink a few tens of µA at most. That covers the
-mismatch current, which is all that flows into ``idle`` in lock. During a long
-UP-only or DN-only stretch the idle node runs towards a rail (in the bench's
-UP-only sweep it sits near 0 V). Its recovery after such a stretch was not
+The nfet tail (from ``nbias``) is two copies of a bias diode finger, about
+I_ref, and the pfet tail (from ``pbias``) is the whole number of UP fingers
+nearest 12 µA, two of twelve at 72 µA. The buffer can therefore source or sink
+a few tens of µA at most. That covers the mismatch current, which is all that
+flows into ``idle`` in lock. During a long UP-only or DN-only stretch the idle
+node runs towards a rail (in the UP-only sweep of the 60 µA pump it sat near
+0 V). Its recovery after such a stretch was not
 simulated.
 
 Devices
@@ -126,7 +134,7 @@ read. Multi-finger devices are drawn as one generated device of nf fingers
 and appear in the schematic as the same width with mult equal to the finger
 count.
 
-.. list-table:: Devices at I_cp = 60 µA
+.. list-table:: Devices at I_cp = 72 µA
    :header-rows: 1
 
    * - Device
@@ -136,39 +144,39 @@ count.
      - Role
    * - Mdn, Mrn
      - nfet_01v8
-     - 5.6 / 2 × 4
+     - 3.495 / 2 × 10
      - cp_dn_w, cp_dn_l, cp_dn_fingers
-     - DN sink and its replica
+     - DN sink and the UP feed, copies of a bias diode finger
    * - Mdnc, Mrnc
      - nfet_01v8
-     - 4 / 0.5 × 4
+     - 4.795 / 0.5 × 4
      - cp_ncas_w, cp_ncas_l, cp_ncas_fingers
      - nfet cascodes
    * - Msdv, Msdi
      - nfet_01v8
-     - 4 / 0.15
+     - 4.795 / 0.15
      - cp_nswitch_w, cp_nswitch_l
      - DN steering pair
    * - Mup, Mrp
      - pfet_01v8
-     - 12 / 1 × 10
+     - 11.69 / 1 × 12
      - cp_up_w, cp_up_l, cp_up_fingers
      - UP source and its reference
    * - Mupc, Mrpc
      - pfet_01v8
-     - 6 / 0.35 × 4
+     - 7.195 / 0.35 × 4
      - cp_pcas_w, cp_pcas_l, cp_pcas_fingers
      - pfet cascodes
    * - Msuv, Msui
      - pfet_01v8
-     - 8 / 0.15
+     - 9.595 / 0.15
      - cp_pswitch_w, cp_pswitch_l
      - UP steering pair
    * - Mcn
      - nfet_01v8
-     - 2.5 / 2
+     - 3.495 / 2
      - cp_bias_sink_w, cp_dn_l
-     - current for the cascode biases
+     - current for the cascode biases, one diode finger
    * - Mcp, Mcm
      - pfet_01v8
      - 0.42 / 0.5
@@ -181,9 +189,9 @@ count.
      - vcasn diode
    * - Mbt
      - nfet_01v8
-     - 5.1 / 2
+     - 6.99 / 2
      - cp_buf_ntail_w, cp_dn_l
-     - tail of the nfet pair
+     - tail of the nfet pair, two diode fingers wide
    * - Mbn1, Mbn2
      - nfet_01v8
      - 4 / 0.5 × 2
@@ -196,7 +204,7 @@ count.
      - its pfet mirror
    * - Mbpt
      - pfet_01v8
-     - 12 / 1 × 2
+     - 11.69 / 1 × 2
      - cp_up_w, cp_up_l, cp_buf_ptail_fingers
      - tail of the pfet pair
    * - Mbp1, Mbp2
@@ -210,25 +218,28 @@ count.
      - cp_buf_nload_w, cp_buf_nload_l
      - its nfet mirror
 
-The pump current scales with the width of the nfet mirrors. The bias cell's
-diode is 2 × 1.7/1 µm and carries I_ref = 15 µA, so the 4 × 5.6/2 µm sink
-gives about 60 µA at tt. The mirror's length differs from the diode's (2 µm
-against 1 µm) for matching area, so the ratio is not the plain W/L ratio;
-it was set by simulation. ``cp_dn_w`` alone sets both currents, since the UP
-side copies the replica of the DN sink. To rescale I_cp, scale ``cp_dn_w``,
-``cp_up_w``, ``cp_ncas_w``, ``cp_pcas_w``, ``cp_nswitch_w`` and
-``cp_pswitch_w`` by the same factor, so that every device of the two current
-paths keeps its current density and its share of the headroom. The cascode
-bias and the buffer stay as they are.
+The mirror widths, the tails and the scaled devices are written by ``mach-skew
+size`` (``doc/size.rst``), and the cascode-bias diodes and the buffer's pairs
+and loads are literal lines of its template. The loop asks for
+I_cp = 72.0 µA at tt (``mach-skew loop`` at f255b2d). The bias diode is two
+fingers of 3.495/2 µm at gm/Id = 10, and the DN sink and the UP feed are each
+10 copies of one such finger. Behind its cascode the sink's drain sits near
+0.2 V instead of at the diode's own V_GS of 0.751 V, and the nfet table gives a
+copy 0.929 of the finger's current there, so ten copies carry 72 µA when
+I_ref is 15.485 µA. The UP source and its reference run at gm/Id = 13 and
+L = 1 µm, 140.3 µm in all, split into 12 fingers of 11.69 µm. The cascodes and
+the steering switches keep their 60 µA widths (4, 6, 4 and 8 µm) scaled by
+72/60. ``cp_dn_fingers`` sets both currents, since the UP side copies the UP
+feed. The cascode bias and the buffer's pairs keep their drawn sizes.
 
 Random mismatch between UP and DN comes from the two mirror pairs, ``Mdn``
-against ``Mrn`` and ``Mup`` against ``Mrp``; an error of the bias cell moves
-both currents together. With the kit's Pelgrom coefficients in
-``data/pelgrom_fit.csv`` (4.04 mV·µm for the nfet and 5.81 mV·µm for the
-pfet) and the simulated gm/Id at tt (7.7 /V for ``Mdn``, 13.0 /V for ``Mup``),
-the pairs give 0.66 % and 0.98 %, 1.18 % together. Thirty mismatch samples of
-the schematic at tt (``tt_mm``, seeds 1 to 30, control at 0.9 V) gave a
-standard deviation of 1.06 % and a worst sample of 2.79 %.
+against ``Mrn`` and ``Mup`` against ``Mrp``. An error of the bias cell moves
+both currents together. With the Pelgrom coefficients of
+``data/pelgrom_fit.csv`` at the design gm/Id, ``mach-skew size`` at f255b2d
+gives 0.683 % (1σ) for the nfet pair and 0.902 % for the pfet pair, 1.13 %
+together. The thirty mismatch samples that we ran on the schematic of the
+60 µA pump have not been repeated for these sizes, and the signoff run
+simulates no mismatch.
 
 Layout
 ------
@@ -246,8 +257,9 @@ cell. ``vctrl`` runs between the two quiet cascode-bias tracks, away from
 left edge, and VDD and VSS are the metal1 rails. The pfet pair of the buffer
 sits in its own n-well at the right end of the pfet row, with its own tap.
 
-The cell is 1858 µm² and passes Magic's full DRC, the kit's KLayout deck and
-LVS.
+In the full ``signoff run signoff/pll.toml`` at f255b2d the cell is
+94.73 µm × 23.99 µm in its LEF (2,275 µm² by the area figure), with 406 fF of
+extracted wiring in all. It passes DRC and LVS there (26 devices and 8 ports).
 
 Bench
 -----
@@ -260,8 +272,9 @@ to 1.4 V in 50 mV steps three times: UP alone, DN alone and both idle. It then
 runs one reference period (80 ns) at 0.4 V, 0.9 V and 1.4 V with UP and DN
 pulsed together for 200 ps with 50 ps edges at 5 ns, starting from the
 operating point with both idle. The pulsed runs use reltol = 1e-4 and a 20 ps
-step ceiling. At tt and 1.4 V the default reltol gave −1.62 fC against
-−1.24 fC from a 1 ps run, and reltol = 1e-4 gives −1.30 fC, within 5 %.
+step ceiling. On the 60 µA pump at tt and 1.4 V the default reltol gave
+−1.62 fC against −1.24 fC from a 1 ps run, and reltol = 1e-4 gave −1.30 fC,
+within 5 %.
 
 ``benches/cp_post.py`` reads the files of the run and prints the figures
 below. It fails, with a reason, on a missing or garbled file, on a sweep that
@@ -274,12 +287,12 @@ sign, and on a pulsed run that does not cover the whole period.
    * - Figure
      - Meaning
    * - updn_mismatch_pct
-     - worst |I_up − I_dn| over their mean, 0.4 V to 1.4 V (row updn_mismatch,
+     - worst \|I_up − I_dn\| over their mean, 0.4 V to 1.4 V (row updn_mismatch,
        at most 3 %)
    * - icp_ua
      - mean of I_up and I_dn at 0.9 V
    * - buffer_offset_mv
-     - worst |V(idle) − V(vctrl)| over the sweep, both idle
+     - worst \|V(idle) − V(vctrl)\| over the sweep, both idle
    * - cp_supply_ua
      - VDD current of the pump at 0.9 V, both idle
    * - idle_leak_pa
@@ -300,11 +313,11 @@ on a 5 ps step ceiling, within 10 %.
 Results
 -------
 
-The figures below come from ``signoff sim`` of the extracted bias and pump
-cells at each corner, with a working configuration that lists both cells and
-this bench, on the work tree of these files based on commit 7d18a35.
+The figures below come from the full ``signoff run signoff/pll.toml`` at
+commit f255b2d, which runs this bench on the extracted bias and pump cells at
+the five corners of the specification (``build/signoff/pll/spec/cp``).
 
-.. list-table:: Extracted pump with the bias cell, signoff sim on the work tree at 7d18a35
+.. list-table:: Extracted pump with the bias cell, signoff run at f255b2d
    :header-rows: 1
 
    * - Corner
@@ -315,66 +328,79 @@ this bench, on the work tree of these files based on commit 7d18a35.
      - buffer_offset_mv
      - cp_supply_ua
    * - tt
-     - 0.75
-     - 59.6
-     - 0.07 / −0.48 / −1.30
-     - 21.7
-     - 15.2
-     - 151
+     - 0.52
+     - 71.3
+     - −0.85 / −1.24 / −2.27
+     - 31.9
+     - 14.7
+     - 178
    * - ss_cold
-     - 0.76
-     - 58.6
-     - −0.20 / −0.54 / −1.37
-     - 23.4
-     - 18.2
-     - 143
+     - 0.45
+     - 64.0
+     - −1.06 / −1.26 / −2.24
+     - 35.0
+     - 17.2
+     - 156
    * - ss_hot
-     - 1.35
-     - 54.1
-     - 0.38 / −0.36 / −1.12
-     - 20.7
-     - 14.9
-     - 144
+     - 0.78
+     - 63.5
+     - −0.32 / −0.99 / −1.87
+     - 29.5
+     - 12.4
+     - 165
    * - ff_cold
-     - 1.14
-     - 64.5
-     - −0.12 / −0.59 / −1.46
-     - 22.6
-     - 20.4
-     - 160
+     - 0.72
+     - 79.9
+     - −1.02 / −1.41 / −2.55
+     - 31.9
+     - 19.4
+     - 196
    * - ff_hot
-     - 1.90
-     - 60.8
-     - 0.46 / −0.30 / −0.98
-     - 16.0
-     - 17.0
-     - 164
+     - 1.54
+     - 78.7
+     - 0.02 / −1.01 / −1.94
+     - 24.6
+     - 16.2
+     - 205
 
-Every corner meets the 3 % row and our 60 ps goal. The mismatch is largest at
-0.4 V at the hot corners, where the DN mirror and cascode run out of headroom.
-At ff 125 °C it is 1.9 % at 0.4 V, 0.05 % at 0.9 V and 0.7 % at 1.4 V.
+Every corner meets the 3 % of the updn_mismatch row and the 60 ps of our
+net_charge row, and the run lists both stretch rows as met. The worst
+mismatch is 1.54 % at ff_hot, where the sweep files of the run put it at
+0.4 V (78.8 µA UP against 77.6 µA DN), with 0.06 % at 0.9 V and 0.71 % at
+1.4 V. At the other corners the worst point is at 1.4 V, with DN the stronger,
+except at ss_hot, where it is 0.78 % at 0.4 V. I_cp at tt is 71.3 µA, 1 %
+under the loop's 72.0 µA, and it moves from 63.5 µA to 79.9 µA over the
+corners. The leakage into ``vctrl`` with both idle is 1.0 pA at tt and the cold
+corners and 22 pA at the hot corners.
+
+The net charge is negative at every corner and control voltage but one, so
+the DN pulse delivers more charge than the UP pulse. At 72 µA it is −1.9 fC to
+−2.5 fC at 1.4 V, and net_charge_ps is 24.6 ps to 35.0 ps, worst at ss_cold.
+Note that this is well above the 6 ps of static phase error that the loop
+takes from a 3 % current mismatch.
 
 Known weaknesses
 ----------------
 
-- The nfet mirrors run at about 0.17 V across them, at the edge of
-  saturation, because of the 0.4 V of headroom at 0.4 V output. The replica
+- The nfet mirrors run at about 0.2 V across them, at the edge of
+  saturation, because of the 0.4 V of headroom at 0.4 V output. The UP feed
   keeps UP and DN equal, but I_cp depends on ``vcasn`` more than it would in
   full saturation.
-- The systematic mismatch reaches 1.9 % at ff 125 °C and the random part has
-  a standard deviation of about 1.1 %. The row is judged without mismatch
-  samples, and a sample at a hot corner near either end of the range can pass
-  3 %.
-- I_cp moves from 54 µA to 64 µA over the corners with the bias cell as drawn.
-- The mirror pairs are not interdigitated: the centres of ``Mdn`` and ``Mrn``
-  are about 26 µm apart in the nfet row, and those of ``Mup`` and ``Mrp``
-  about 29 µm apart in the pfet row, so a process gradient adds to their
-  mismatch.
-- The net charge at 1.4 V is about −1 fC to −1.5 fC at every corner, more DN
-  charge than UP. We did not trace it to one device.
+- The systematic mismatch reaches 1.54 % at ff 125 °C and the random part is
+  estimated at 1.13 % (1σ). The row is judged without mismatch samples, and
+  a sample at a hot corner near either end of the range can pass 3 %.
+- I_cp moves from 63.5 µA to 79.9 µA over the corners with the bias cell as
+  drawn.
+- The mirror pairs are not interdigitated. Every device stands in a slot of
+  its own along its row, so a process gradient adds to their mismatch.
+- The net charge at 1.4 V is −1.9 fC to −2.5 fC at every corner, more DN
+  charge than UP. It was −1.0 fC to −1.5 fC for the 60 µA pump (signoff sim on
+  the work tree at 7d18a35). We
+  did not trace it to one device.
 - The bench drives ``upb`` and ``dnb`` as exact complements of ``up`` and
   ``dn``. The PFD's complements will lag by a gate delay, which is not
   simulated here.
 - The buffer holds the idle node only for currents up to a few tens of µA, so
   it runs to a rail during long UP-only or DN-only stretches in acquisition.
-- The pump's noise is not simulated here.
+- The pump's noise is not simulated here, and its flicker noise is not yet in
+  the loop's estimate (``mach-skew:tool:pump_flicker``).

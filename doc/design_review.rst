@@ -6,7 +6,9 @@ finding was worked as a concrete case, with hand calculations, short ngspice
 sweeps or a behavioural model of the loop, and the plan was changed to remove
 it. No requirement was eased. A second review then found six more cases by
 reading the plan, with nothing simulated. Case 3 has since been run on the
-extracted VCO.
+extracted VCO. The figures quoted for the present design come from the full
+``signoff run signoff/pll.toml`` and from ``mach-skew loop
+design/converter.toml``, both at commit f255b2d.
 
 The tables below record each finding and what covers it now. Where the part
 exists, that is a test or a run. Where it is not built yet, the key of its open
@@ -53,8 +55,11 @@ Review of the plan
      - The currents are steered at the drain side, into vctrl or into an
        idle node that a unity-gain buffer holds at vctrl. The buffer takes
        inputs from 0.4 to 1.4 V.
-     - ``mach-skew:cell:cp`` and ``mach-skew:bench:cp`` (pulsed case,
-       net_charge_fc at 0.4, 0.9 and 1.4 V)
+     - The cp bench's pulsed case, 200 ps of UP and DN together at 0.4, 0.9
+       and 1.4 V on the extracted pump, judged by our net_charge row. In the
+       signoff run at f255b2d net_charge_fc is 1.87 to 2.55 fC with I_cp of
+       64 to 80 µA, and net_charge_ps is 24.6 to 35.0 ps against 60 ps at the
+       five corners (met), worst at ss_cold. ``mach-skew:fault:up_mirror_doubled`` is still open.
    * - DR3
      - A signed static phase error breaks either the row or the fault.
      - A clean corner with fb 4 ps early prints −4 ps, which fails against a
@@ -179,19 +184,25 @@ These cases were found by reading the plan.
        thermal noise of the 27 kΩ filter resistor also moves vctrl and adds
        jitter.
      - The tool gives the resistor a 3 ps share at each corner's
-       temperature and sets I_cp from it, and counts the pump's noise. The
-       jitter bench is not built yet.
+       temperature and sets I_cp from it (72.0 µA, 1.94 to 3.00 ps), and
+       counts the control path, the ring and the pump beside it. The control
+       path's noise is measured in ``data/vco_noise.csv``, and the loop's
+       ``control path`` verdict misses at tt, ss_hot, ff_cold and ff_hot on
+       its flicker noise. The jitter bench is not built yet.
      - ``tests/test_loop_xspice.py::test_resistor_jitter_from_a_noise_run``
-       (a .noise run with a real resistor at 125 °C) and
-       ``mach-skew:bench:jitter``
+       (a .noise run with a real resistor at 125 °C), ``data/vco_noise.csv``
+       with the ``control path`` verdict of ``mach-skew loop``.
+       ``mach-skew:loop:control_path`` and ``mach-skew:bench:jitter`` are
+       open.
    * - 2
      - Nothing checked that the divider toggles at the top VCO frequency. A
        divider that drops pulses pushes the VCO faster and the loop does not
        recover.
      - Not built yet for the divider. The vco bench now runs with control at
        VDD at all corners and prints f_vdd_mhz, the highest frequency the
-       divider must take. It is highest at ff_hot (663 MHz in the signoff
-       run at 3851fb3), not at ff −40 °C as the plan assumed.
+       divider must take. It is highest at ff_hot, not at ff −40 °C as the
+       plan assumed: 663 MHz for the first VCO (signoff run at 3851fb3) and
+       525.7 MHz for the redrawn one (signoff run at f255b2d).
      - ``mach-skew:bench:divider_top``. With control at VDD, fb must be
        f_vco/16 at all corners, and one pll run from vctrl = 0 V must lock.
    * - 3
@@ -269,10 +280,15 @@ budgets against the first VCO's measured supply.
      - The noise of the VCO's control path was missing. A mirror pair at
        150 µA and gm/Id of 5 is worth 28 kΩ at vctrl, 6.7 ps at 125 °C.
      - The tool gives the control path a 3 ps share and prints its ceiling
-       as a resistance at vctrl at each corner. The drawn control path is
-       checked against it by a .noise run in the sizing step.
-     - ``tests/test_loop.py::test_control_path_ceiling_keeps_its_share``.
-       ``mach-skew:tool:size`` for the drawn path,
+       as a resistance at vctrl at each corner. The redrawn VCO has a V-to-I
+       in every stage and no shared bias node. Its control path, measured by
+       .noise at 1 MHz, is 6.50 to 10.27 kΩ against ceilings of 4.63 to
+       9.75 kΩ, met only at ss_cold. The white part is 2.9 to 3.2 kΩ, so the
+       miss is the flicker noise of ``Mv`` and ``Mf``.
+     - ``tests/test_loop.py::test_control_path_ceiling_keeps_its_share``,
+       ``data/vco_noise.csv`` and the ``control path`` verdict of
+       ``mach-skew loop`` (missed at four corners).
+       ``mach-skew:loop:control_path`` for the next attempt,
        ``mach-skew:bench:jitter`` for its source in the jitter bench.
    * - R4
      - Centred on the lowest K_vco, the filter put f_c outside the
@@ -280,9 +296,15 @@ budgets against the first VCO's measured supply.
      - The tool sizes I_cp at the corner of largest K_vco T / I_cp and
        centres the filter on the geometric mean of the extreme loop gains
        I_cp K_vco R, with I_cp's spread from the bias diode and R's from
-       the sheet resistance.
-     - ``tests/test_loop.py::test_filter_is_centred_on_the_extreme_loop_gains``
-       and ``test_resistor_rule_picks_the_largest_kvco_t_over_icp``
+       the sheet resistance. On the redrawn VCO f_c runs from 0.876 MHz
+       (ss_cold) to 1.081 MHz (ss_hot), inside the window at every corner,
+       and the sampled margin is at least 54.6°. The bias spread behind it
+       agrees with the pump currents of the signoff run within about 2 %
+       (``doc/bias.rst``).
+     - ``tests/test_loop.py::test_filter_is_centred_on_the_extreme_loop_gains``,
+       ``test_resistor_rule_picks_the_largest_kvco_t_over_icp`` and the
+       ``f_c, continuous`` verdicts of ``mach-skew loop`` (met at all five
+       corners)
    * - R5
      - The locked bench needs about 4 µs, and the skew runs' step ceiling
        was not counted.
@@ -292,18 +314,21 @@ budgets against the first VCO's measured supply.
      - The ring's jitter share sets its power, and the first VCO draws under
        0.28 mW, which gives 5 to 9 ps.
      - The tool turns the 4 ps share into a ceiling on ph0 period jitter at
-       the lowest f_c and into the ring power that it needs. It prints the
-       ring jitter at the VCO's own power at each corner, which misses for
-       the first VCO.
-     - ``tests/test_loop.py::test_ring_power_of_the_architecture`` and the
-       ring columns of ``mach-skew loop``. ``mach-skew:tool:size`` for the
-       excess factor from .noise runs of the drawn stage.
+       the lowest f_c and into the ring power that it needs, with each
+       corner's excess over the bound measured by .noise of the drawn stage.
+       The redrawn ring uses 0.67 to 0.90 mW at its lock point and sits 4.1
+       to 8.3 dB over the bound. Its jitter is 3.35 to 5.51 ps, missed at
+       ss_hot (4.75 ps) and ff_hot (5.51 ps). It would need 1.71 mW at
+       ff_hot.
+     - ``tests/test_loop.py::test_ring_power_of_the_architecture``,
+       ``ring_excess_db`` in ``data/vco_noise.csv`` and the ``ring jitter at the VCO's power`` verdicts of ``mach-skew
+       loop``. ``mach-skew:loop:ring_jitter`` is open.
 
 Start-up of the VCO
 -------------------
 
 For case 3, the shortest simulation that would show a stuck ring was run on
-the extracted vco (the netlists of the signoff run at commit 3851fb3) at
+the first VCO, extracted (the netlists of the signoff run at commit 3851fb3), at
 0.4 V control with the bench's 50 fF load, once as the bench runs it and once
 without the initial condition that kicks the ring. Each run was 400 ns.
 
@@ -332,4 +357,6 @@ without the initial condition that kicks the ring. Each run was 400 ns.
 Without the kick the ring sits at its balanced operating point at both hot
 corners for the whole run, so the plan's rule would have printed 0 MHz and
 passed vco_low there. The case held. With the kick every corner starts within
-one period, and a run that still had no edges would now fail the figure.
+one period, and a run that still had no edges would now fail the figure. These
+runs were not repeated on the redrawn ring. Its bench keeps the kick, and in
+the signoff run at f255b2d every corner gave a frequency at 0.4 V.

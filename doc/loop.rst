@@ -41,7 +41,7 @@ are printed as MISSED in the verdict table, and the command exits 0.
      - Default
    * - [loop] crossover_divisor
      - f_c = f_ref / divisor, below f_ref / 10 so the continuous model holds
-     - 12
+     - 12.5
    * - [loop] phase_margin_deg
      - margin of the continuous model at the centre
      - 60
@@ -68,7 +68,7 @@ are printed as MISSED in the verdict table, and the command exits 0.
      - 45000
    * - [loop] bias_diode_l_um, bias_gm_over_id
      - bias diode that sets I_cp's spread over corners
-     - 1.0, 10
+     - 2.0, 10
    * - [loop] lock_preset_mv, lock_start_span_ns, lock_start_steps, lock_band_ps
      - lock sweep: preset, starting phase ±span in steps, lock band
      - 100, 80, 32, 100
@@ -77,7 +77,7 @@ are printed as MISSED in the verdict table, and the command exits 0.
      - 3, 3, 4, 1
    * - [noise] pump_gm_over_id, pump_mirror_l_um
      - pump mirrors, for their channel noise
-     - 10, 1.0
+     - 13, 1.0
 
 Corners
 -------
@@ -134,7 +134,7 @@ g(t) = K/(C1 + C2) [t + (τz − τp)(1 − e^(−t/τp))]:
         + (\tau_z - \tau_p)\left(\frac{z}{z-1} - \frac{z}{z - e^{-T/\tau_p}}\right) \right]
 
 At f_ref/12 this gives 56.1° against 60° for the continuous loop, as DR10 of
-the design review expected. The window of 0.8 to 1.25 MHz is judged on the
+the design review expected, and the present loop at f_ref/12.5 has 55.8° at tt. The window of 0.8 to 1.25 MHz is judged on the
 continuous f_c. The sampled crossover, a few percent higher, is printed beside
 it, and the sampled margin must be at least 45°.
 
@@ -197,9 +197,10 @@ The pump's currents reach vctrl only during the reset pulse, because the
 always-on currents are steered to the idle node. Their white channel noise
 (γ at 1 GHz from the noise tables, above the kit's flicker corner) is
 therefore weighted by the duty cycle t_reset / T. Flicker noise, which is
-slow against the pulse, is weighted by the square of the duty cycle. It is
-left out here because it depends on the mirrors' area, which the sizing step
-sets (``mach-skew:tool:pump_flicker``).
+slow against the pulse, is weighted by the square of the duty cycle. It
+depends on the mirrors' area. The mirrors are now sized (``doc/size.rst``), but
+that estimate is not written yet and the flicker part is left out
+(``mach-skew:tool:pump_flicker``).
 
 Lock, static error and spur
 ---------------------------
@@ -461,69 +462,150 @@ ff_hot at 1.257 MHz, outside the window (the same run with
 crossover_divisor = 12). The crossover is therefore centred on 1.0 MHz, the
 window's geometric centre.
 
-The VCO's measured noise
-------------------------
+The loop for the redrawn VCO
+----------------------------
 
-``data/vco_noise.csv`` was made with ``mach-skew characterise --only
-vconoise`` from the redrawn VCO's sizes in ``design/pll_params.tcl`` and the
-first VCO's extracted tuning table, the only one at hand
-(``doc/characterise.rst``). ``mach-skew loop design/converter.toml`` then read
-it, on commit 7d18a35 with the uncommitted ``[loop]`` and ``[noise]`` values of
-``design/converter.toml`` at the time of the run (bias diode and pump mirrors
-at L = 2 µm, pump gm/Id of 13). The "what-if" column is the same command with
-``--tuning tests/cases/loop/target_vco_tuning.csv``. Its ring figures are left
-out, because that table's supply column is made up.
+``mach-skew loop design/converter.toml`` at commit f255b2d reads the redrawn
+VCO's extracted tuning table (``data/vco_tuning_extracted.csv``) and its
+measured noise (``data/vco_noise.csv``, ``doc/vco.rst``). ss_hot has the
+largest K_vco T / I_cp, and the resistor's 3 ps share there sets I_cp to
+72.0 µA at tt. The filter is 6.42 kΩ, 92.5 pF and 7.16 pF at tt, centred on
+234 MHz/V, the geometric mean of the extreme loop gains.
 
-.. list-table:: Control path and ring at each corner
+.. list-table:: VCO and corner spreads, mach-skew loop at f255b2d
    :header-rows: 1
 
    * - Corner
-     - control path at 1 MHz (kΩ)
-     - ceiling, first VCO (kΩ)
-     - ceiling, what-if VCO (kΩ)
-     - ring excess (dB)
-     - ring at the VCO's power, first VCO (ps)
+     - v_lock (V)
+     - K_vco (MHz/V)
+     - VCO power (mW)
+     - I_cp / I_cp,tt
+     - R / R_tt
+     - C / C_tt
    * - tt
-     - 9.79
-     - 1.51
-     - 8.80
-     - −2.87
-     - 4.29
+     - 0.966
+     - 249
+     - 0.743
+     - 1.000
+     - 1.000
+     - 1.000
    * - ss_cold
-     - 11.88
-     - 2.59
-     - 13.14
-     - −3.72
-     - 3.99
+     - 1.160
+     - 214
+     - 0.666
+     - 0.900
+     - 1.070
+     - 1.115
    * - ss_hot
-     - 8.35
-     - 1.22
-     - 6.96
-     - −2.17
-     - 5.55
+     - 1.019
+     - 259
+     - 0.763
+     - 0.879
+     - 1.169
+     - 1.115
    * - ff_cold
-     - 12.51
-     - 1.78
-     - 10.85
-     - −3.10
-     - 3.48
+     - 0.843
+     - 241
+     - 0.744
+     - 1.144
+     - 0.857
+     - 0.890
    * - ff_hot
-     - 7.44
-     - 0.90
-     - 6.07
-     - −1.26
-     - 4.67
+     - 0.779
+     - 238
+     - 0.901
+     - 1.111
+     - 0.936
+     - 0.890
 
-The control path misses its ceiling at every corner with the first VCO's
-gain, and at every corner but ss_cold with the what-if VCO, where ff_hot has
-the least margin (7.44 against 6.07 kΩ). The white floor of the same path is
-3.9 to 4.5 kΩ, under every what-if ceiling, so the miss comes from the flicker
-noise of ``Mv`` and ``Mf``.
+.. list-table:: The loop at each corner, mach-skew loop at f255b2d
+   :header-rows: 1
 
-The ring's excess reads −3.7 to −1.3 dB. That is low because the supply
-current of the first VCO's table (50 to 63 µA at the lock point) is set
-against a redrawn stage whose pull-down alone carries 140 to 197 µA. At those
-figures the ring would need 0.18 mW at ss_hot to hold its 4 ps share, against
-0.60 mW at the 3 dB that the tool assumed before. Both the excess and the
-ring's jitter must be read again once the redrawn VCO's extracted tuning table
-exists and ``data/vco_noise.csv`` is made from it.
+   * - Corner
+     - I_cp (µA)
+     - f_c (MHz)
+     - sampled f_c (MHz)
+     - margin (°)
+     - sampled margin (°)
+     - resistor (ps)
+     - control path / ceiling (kΩ)
+     - ring (ps)
+     - pump (ps)
+     - worst lock, up / down (µs)
+   * - tt
+     - 72.0
+     - 1.055
+     - 1.094
+     - 60.0
+     - 55.8
+     - 2.40
+     - 7.61 / 6.75
+     - 3.97
+     - 0.81
+     - 2.90 / 2.96
+   * - ss_cold
+     - 64.8
+     - 0.876
+     - 0.898
+     - 60.0
+     - 57.1
+     - 2.06
+     - 9.09 / 9.75
+     - 3.35
+     - 0.68
+     - 3.45 / 3.52
+   * - ss_hot
+     - 63.3
+     - 1.081
+     - 1.115
+     - 58.5
+     - 54.9
+     - 3.00
+     - 6.50 / 4.63
+     - 4.75
+     - 0.98
+     - 4.00 / 4.00
+   * - ff_cold
+     - 82.3
+     - 1.042
+     - 1.088
+     - 59.3
+     - 54.6
+     - 1.94
+     - 10.27 / 9.36
+     - 3.70
+     - 0.67
+     - 1.92 / 1.85
+   * - ff_hot
+     - 80.0
+     - 1.072
+     - 1.117
+     - 59.8
+     - 55.1
+     - 2.56
+     - 6.72 / 5.76
+     - 5.51
+     - 0.89
+     - 2.26 / 2.32
+
+The run prints 57 verdicts met and 10 missed. f_c stays between 0.876 and
+1.081 MHz, inside its window at every corner, and the sampled margin is at
+least 54.6°. The four noise shares add to 5.92 ps against the 6.23 ps of
+random jitter. The static phase error is −6.0 ps at every corner and the spur
+of the pump mismatch lies between −114.9 and −119.6 dBc. The misses are
+these:
+
+* K_vco at the lock point is 259 MHz/V at ss_hot against 250
+  (``mach-skew:loop:kvco_max``).
+* C1 + C2 = 99.7 pF takes 49,847 µm² against the 45,000 µm² of the floorplan
+  (``mach-skew:loop:filter_area``).
+* The control path's noise at 1 MHz is over its ceiling at tt, ss_hot,
+  ff_cold and ff_hot. Its white part is 2.9 to 3.2 kΩ, so the miss is the
+  flicker noise of the V-to-I and floor nfets (``mach-skew:loop:control_path``).
+* The ring gives 4.75 ps at ss_hot and 5.51 ps at ff_hot against its 4 ps
+  share, at a measured excess of 6.1 and 8.3 dB over the bound
+  (``mach-skew:loop:ring_jitter``). It would need 1.71 mW at ff_hot, and the
+  ceiling on ph0 period jitter is 1.60 ps, tightest at ss_cold.
+* At ss_hot the predicted lock takes 4.000 µs in both directions, on the slow
+  tail on which the stop rule does not fire (``mach-skew:loop:lock_time``).
+  ss_cold also ends with the stop rule not met, at 3.45 and 3.52 µs.

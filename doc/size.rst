@@ -55,6 +55,9 @@ written.
    * - mirror_vds_v
      - drain voltage at which the cascoded mirrors' output conductance is read
      - 0.45
+   * - pump_sink_vds_v
+     - drain voltage of the DN sink behind its cascode, at which its copies are counted
+     - 0.2
    * - lpf_unit_um
      - side of the square MIM unit, 2 to 30 µm as the kit's generator allows
      - 20
@@ -79,19 +82,24 @@ drain voltage of 0.9 V, near the diode's own V_GS). The sweep gives V_GS and
 the current density where gm/Id falls through 10.
 
 The diode is drawn in bias_diode_fingers equal fingers, and the pump's DN sink,
-its replica and the cascode-bias sink are whole copies of one such finger,
-never one wide device. The kit's current density grows with width, and in the
-ngspice check below one DN sink of the same total width carried about 10 % more
-than the copies. The number of copies is
+its replica (the UP feed) and the cascode-bias sink are whole copies of one
+such finger, never one wide device. The kit's current density grows with
+width, and in the ngspice check below one DN sink of the same total width
+carried about 10 % more than the copies.
+
+Behind its cascode the DN sink's drain sits at about pump_sink_vds_v, far below
+the diode's own V_DS, so a copy carries less than the finger. The nfet table
+gives the ratio k of the two densities at the diode's V_GS, and the number of
+copies is
 
 .. math::
 
-   n = \mathrm{round}\left(\frac{I_{cp} \cdot \mathrm{fingers}}{I_{ref,aim}}\right)
+   n = \mathrm{round}\left(\frac{I_{cp} \cdot \mathrm{fingers}}{k \cdot I_{ref,aim}}\right)
 
-rounded half up and at least 1. Each finger then carries I_cp / n and the
-reference becomes fingers × I_cp / n. For example, 60 µA and two fingers give
-n = 8, 7.5 µA a finger and I_ref = 15 µA. The finger's width is its current
-over the density, rounded to the grid.
+rounded half up and at least 1. Each finger then carries I_cp / (k n) and the
+reference becomes fingers × I_cp / (k n). At 72.0 µA, two fingers and
+k = 0.9294 (L = 2 µm, 0.2 V) this gives n = 10 and I_ref = 15.485 µA. The
+finger's width is its current over the density, rounded to the grid.
 
 The resistor carries the reference with the rest of the supply across it,
 R = (VDD − V_GS) / I_ref. It is drawn in exactly bias_res_pieces equal pieces,
@@ -147,8 +155,8 @@ The UP width is split into ceil(W / pump_up_finger_um) equal fingers, so
 of 11.43 µm. The file gives the width of one finger and the count.
 
 The cascodes and the steering switches were drawn for 60 µA (``doc/cp.rst``)
-and scale with I_cp / 60 µA from those widths (4, 6, 4 and 8 µm), so at 100 µA
-the nfet cascode is 6.665 µm on the grid. The buffer's nfet tail is one device
+and scale with I_cp / 60 µA from those widths (4, 6, 4 and 8 µm), so at
+72.0 µA they are 4.795, 7.195, 4.795 and 9.595 µm on the grid. The buffer's nfet tail is one device
 of two diode fingers' width, and its pfet tail is the whole number of UP
 fingers nearest 12 µA, at least one.
 
@@ -176,8 +184,9 @@ Verdicts
      - the longer of the two pieces at most lpf_res_piece_um
    * - narrowest device
      - at least 0.42 µm, the kit's narrowest fet
-   * - pump lengths as the noise estimate's
-     - both pump mirror lengths within 10 % of [noise] pump_mirror_l_um
+   * - pump lengths at least the noise estimate's
+     - both pump mirror lengths at least [noise] pump_mirror_l_um, less 10 %,
+       because the kit's γ falls with length
    * - C1 + C2 units in the MIM area
      - at most [loop] mim_area_um2
 
@@ -192,7 +201,7 @@ date, so a second run writes the same bytes, and an unchanged file is left
 alone so that make does not rebuild the netlists and layouts. The file is
 written to a temporary name beside it and renamed.
 
-.. list-table:: Computed parameters, with the values at I_cp = 60 µA from the run below
+.. list-table:: Computed parameters, from mach-skew size at f255b2d (design/pll_params.tcl)
    :header-rows: 1
 
    * - Name
@@ -200,76 +209,104 @@ written to a temporary name beside it and renamed.
      - Value
    * - bias_res_l, bias_res_pieces
      - length of each bias resistor piece (µm) and the number of pieces
-     - 16.605, 4
+     - 16.055, 4
    * - bias_diode_w, bias_diode_l, bias_diode_nf
      - bias diode finger (µm) and its fingers
-     - 3.385, 2.000, 2
+     - 3.495, 2.000, 2
    * - cp_dn_w, cp_dn_l, cp_dn_fingers
      - one finger of the DN sink and its replica, and their copies
-     - 3.385, 2.000, 8
+     - 3.495, 2.000, 10
    * - cp_up_w, cp_up_l, cp_up_fingers
      - one finger of the UP source and its reference, and their fingers
-     - 11.695, 1.000, 10
+     - 11.690, 1.000, 12
    * - cp_bias_sink_w
      - cascode-bias sink, one finger at cp_dn_l
-     - 3.385
+     - 3.495
    * - cp_buf_ntail_w, cp_buf_ptail_fingers
      - buffer's nfet tail at cp_dn_l, and its pfet tail in UP fingers
-     - 6.770, 2
+     - 6.990, 2
    * - cp_ncas_w, cp_pcas_w, cp_nswitch_w, cp_pswitch_w
      - cascode and switch fingers, scaled with I_cp
-     - 4.000, 6.000, 4.000, 8.000
+     - 4.795, 7.195, 4.795, 9.595
    * - lpf_res_l, lpf_res_pieces
      - length of each filter resistor piece (µm) and the number of pieces
-     - from the loop's R
+     - 5.485, 1
    * - lpf_unit_um, lpf_c1_units, lpf_c2_units
      - side of one MIM unit (µm) and the units of C1 and C2
-     - from the loop's C1 and C2
+     - 20.000, 114, 9
 
 The other pump devices, the bias cell's filter capacitor and the VCO are sized
 by hand and appear in the template as literal lines under their own comments.
-mach-skew size writes no VCO size.
+mach-skew size writes no VCO size (``mach-skew:tool:size``).
 
-Figures of the present tables
------------------------------
+The present design
+------------------
 
-The values above come from ``size.size`` on the device, passive and Pelgrom
-tables of commit 7d18a35, with the work tree's ``design/converter.toml``
-(bias_diode_l_um = 2) and I_cp set to 60 µA, as ``tests/test_mirrors.py``
-renders its file. ``mach-skew design design/converter.toml`` on the same work
-tree still reads the first VCO's tuning table, which sets I_cp to 146.4 µA and
-the filter to 1.457 kΩ, 407.7 pF and 31.5 pF. Those sizes miss the filter
-resistor's shortest piece (0.495 µm) and the MIM area (216,400 µm²) as well as
-the pump lengths.
+``mach-skew size design/converter.toml`` at f255b2d reads the redrawn VCO's
+extracted tuning table, and the loop sets I_cp to 72.0 µA at tt
+(``doc/loop.rst``). ``make params`` writes the same sizes into
+``design/pll_params.tcl``.
 
-.. list-table:: Devices at tt 27 °C and I_cp = 60 µA
+.. list-table:: Devices at tt 27 °C and I_cp = 72.0 µA, mach-skew size at f255b2d
    :header-rows: 1
 
    * - Device
      - Fingers × W/L (µm)
+     - gm/Id (1/V)
      - Current (µA)
      - σ (%)
    * - bias diode
-     - 2 × 3.385/2
-     - 15.0
-     - 1.10 alone
-   * - DN sink and its replica
-     - 8 × 3.385/2 each
-     - 60.0
-     - 0.776 as a pair
+     - 2 × 3.495/2
+     - 10
+     - 15.5
+     - 1.08 alone
+   * - DN sink and the UP feed
+     - 10 × 3.495/2 each
+     - 10
+     - 72.0
+     - 0.683 as a pair
    * - UP reference and UP source
-     - 10 × 11.695/1 each
-     - 60.0
-     - 0.988 as a pair
+     - 12 × 11.69/1 each
+     - 13
+     - 72.0
+     - 0.902 as a pair
 
-The bias diode sits at V_GS = 0.751 V, so the bias resistor is 69.94 kΩ, four
-pieces of 16.605 µm. The pfet table never reaches gm/Id = 13 at ff 125 °C for
-L = 0.15 µm, so that length is skipped. At 0.5 µm the UP pair has 1.91 % of
+The bias diode sits at V_GS = 0.751 V, so the bias resistor is 67.75 kΩ, four
+pieces of 16.055 µm. The pfet table never reaches gm/Id = 13 at ff 125 °C for
+L = 0.15 µm, so that length is skipped. At 0.5 µm the UP pair has 1.74 % of
 random mismatch, so the UP side takes 1 µm. The output conductance leaves
 0.055 % of UP/DN mismatch at its worst corner, ff_cold, against 3 %, and the
-two pairs give 1.26 % of random UP/DN mismatch together. The verdict on the
-pump lengths is missed, because the UP side at 1 µm is not at [noise]
-pump_mirror_l_um = 2 µm, where the loop took the pump's channel noise.
+two pairs give 1.13 % of random UP/DN mismatch together.
+
+.. list-table:: Resistors and capacitors at tt, mach-skew size at f255b2d
+   :header-rows: 1
+
+   * - Part
+     - Target
+     - Drawn
+     - Error
+   * - bias resistor
+     - 67.750 kΩ
+     - 4 × 16.055 µm, 67.748 kΩ
+     - −0.002 %
+   * - filter resistor
+     - 6.419 kΩ
+     - 1 × 5.485 µm, 6.421 kΩ
+     - +0.019 %
+   * - C1
+     - 92.529 pF
+     - 114 units, 92.575 pF
+     - +0.050 %
+   * - C2
+     - 7.157 pF
+     - 9 units, 7.309 pF
+     - +2.115 %
+
+Five verdicts are met and one is missed. The 123 units take 49,200 µm² of MIM
+against the 45,000 µm² of [loop] mim_area_um2 (``mach-skew:loop:filter_area``).
+The pump lengths (UP 1 µm, DN 2 µm) now meet [noise] pump_mirror_l_um = 1 µm,
+the bias piece of 16.055 µm is the longest, and the narrowest width that the
+tool writes is the bias finger's 3.495 µm.
 
 Checks
 ------
@@ -300,38 +337,41 @@ with their drains at the diode's own V_DS get the same. f_c moves with I_cp,
 and the loop is centred with about 4 % to spare at either end of its window,
 so the currents as drawn are held to 3 % of I_cp.
 
-.. list-table:: ngspice at tt 27 °C, ``pytest tests/test_mirrors.py`` on the work tree at 7d18a35
+.. list-table:: ngspice at tt 27 °C, ``pytest tests/test_mirrors.py`` at f255b2d (14 passed)
    :header-rows: 1
 
    * - Circuit
      - I_cp 60 µA
      - I_cp 150 µA
    * - bias resistor into its diode, against I_ref
-     - +0.4 %
-     - +0.4 %
-   * - DN copies at the diode's V_DS
-     - +0.4 %
-     - +0.4 %
-   * - DN sink as drawn
-     - −8.0 % (MISSED)
-     - −7.5 % (MISSED)
-   * - UP source as drawn
-     - −8.2 % (MISSED)
-     - −7.7 % (MISSED)
+     - +0.3 %
+     - +0.3 %
+   * - DN copies at the diode's V_DS, against I_cp / k
+     - +0.3 %
+     - +0.3 %
+   * - DN sink as drawn, cascoded, output at 0.9 V
+     - −2.3 %
+     - −1.2 %
+   * - UP source as drawn, output at 0.9 V
+     - −2.5 %
+     - −1.4 %
    * - one DN device of the same total width
-     - +2.1 %
-     - +3.2 %
+     - +8.9 %
+     - +10.3 %
+
+Before the copies were counted at the sink's drain voltage, the same test on
+the work tree at 7d18a35 found both pump currents about 8 % low (−8.0 % and
+−8.2 % at 60 µA), and it failed.
 
 Known limits
 ------------
 
-The copies of the diode's finger carry exactly I_cp only at the diode's own
-V_DS. Behind its cascode the drawn DN sink sits at about 0.18 V, where an
-L = 2 µm finger carries about 8 % less, and the UP side copies the DN replica,
-so both pump currents land about 8 % low at tt. The tool takes no account of
-the mirror's drain voltage when it counts the copies, and reads the output
-conductance at mirror_vds_v = 0.45 V instead of the drawn 0.18 V (nfet) and
-0.24 V (pfet).
+The copies are counted at one drain voltage, pump_sink_vds_v = 0.2 V, while the
+drawn sink's drain follows the cascode bias, the corner and the output
+voltage. The pump currents as drawn land 1 % to 3 % low in the test above, and
+the cp bench gives 71.3 µA at tt against 72.0 µA (``doc/cp.rst``). The output
+conductance is still read at mirror_vds_v = 0.45 V, well above the mirrors'
+drawn drain voltages of about 0.2 V.
 
 The output conductance and the Pelgrom rule are taken at the same gm/Id at
 every corner, while the real mirrors follow the bias's current over the

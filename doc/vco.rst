@@ -251,12 +251,14 @@ voltage for 200 MHz (5 %).
 Results
 -------
 
-The figures below come from ``signoff sim`` of the vco bench on the
-extracted layout (parasitic capacitance) at the five corners of the
-specification, with the bench stanza of ``signoff/pll.toml``. They are to be
-replaced by the figures of the next ``signoff run signoff/pll.toml``.
+The figures below come from the full ``signoff run signoff/pll.toml`` at
+commit f255b2d, which runs the vco bench on the extracted layout (parasitic
+capacitance) at the five corners of the specification
+(``build/signoff/pll/spec/vco``). The cell and its sizes have not changed
+since 379fef8, and the figures agree with the earlier ``signoff sim`` of it
+within 0.1 MHz.
 
-.. list-table:: Extracted VCO, signoff sim of the vco bench
+.. list-table:: Extracted VCO, signoff run at f255b2d
    :header-rows: 1
 
    * - Corner
@@ -271,44 +273,139 @@ replaced by the figures of the next ``signoff run signoff/pll.toml``.
      - 326.0
      - 385.2
      - 0.966
-     - 249
+     - 248.8
      - 610.5
    * - ss_cold
      - 112.4
      - 249.8
      - 283.5
      - 1.160
-     - 213
+     - 212.8
      - 453.7
    * - ss_hot
      - 110.9
      - 313.7
      - 373.7
      - 1.019
-     - 259
+     - 259.3
      - 586.6
    * - ff_cold
      - 156.5
      - 374.7
      - 443.7
      - 0.842
-     - 242
+     - 241.8
      - 699.4
    * - ff_hot
-     - 151.5
+     - 151.4
      - 431.0
      - 525.7
      - 0.779
-     - 238
+     - 238.0
      - 859.4
 
-vco_low is worst at ff_cold with 156.5 MHz against 160 MHz (3.5 MHz of
-margin). vco_high is worst at ss_cold with 249.8 MHz against 240 MHz
-(9.8 MHz of margin). The tuning slope at 200 MHz lies between 213 and
-259 MHz/V, a spread of 1.22 over the corners, against 388 to 675 MHz/V for
-the first VCO. The highest frequency that the divider must follow is
-526 MHz, at ff_hot. f(0.4 V) moves by 3 % between −40 °C and 125 °C at ff
-and by 1.4 % at ss.
+.. list-table:: Rows judged on the vco bench in that run
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Verdict
+   * - vco_low
+     - at most 160 MHz
+     - 156.5 MHz at ff_cold
+     - met
+   * - vco_high
+     - at least 240 MHz
+     - 249.8 MHz at ss_cold
+     - met
+   * - kvco (our own row)
+     - at most 250 MHz/V
+     - 259.3 MHz/V at ss_hot
+     - missed (``pll:spec:kvco``)
+
+vco_low has 3.5 MHz of margin at ff_cold and vco_high 9.8 MHz at ss_cold. The
+tuning slope at 200 MHz lies between 212.8 and 259.3 MHz/V, a spread of 1.22
+over the corners, against 388 to 675 MHz/V for the first VCO. It misses our
+own kvco row at ss_hot only, and the loop takes the same table
+(``mach-skew:loop:kvco_max``). The highest frequency that the divider must
+follow is 525.7 MHz, at ff_hot. f(0.4 V) moves by 3 % between −40 °C and
+125 °C at ff and by 1.4 % at ss.
+
+Noise
+-----
+
+``data/vco_noise.csv`` at f255b2d holds the ``.noise`` runs of ``mach-skew
+characterise --only vconoise`` on these sizes at each corner's lock point,
+with the supply current of this VCO's extracted tuning table
+(``doc/characterise.rst`` describes the decks). The control path is given as
+the resistance at vctrl with the same thermal noise, and the ring stage as its
+excess over the phase-noise bound 7.33 kT/P (f0/Δf)². The last three columns
+are from ``mach-skew loop design/converter.toml`` at f255b2d, which reads the
+table.
+
+.. list-table:: VCO noise at the lock point, data/vco_noise.csv and mach-skew loop at f255b2d
+   :header-rows: 1
+
+   * - Corner
+     - control path at 1 MHz (kΩ)
+     - at 100 MHz (kΩ)
+     - ceiling (kΩ)
+     - ring excess (dB)
+     - power at lock (µW)
+     - ring jitter (ps)
+   * - tt
+     - 7.61
+     - 2.86
+     - 6.75
+     - 5.71
+     - 743
+     - 3.97
+   * - ss_cold
+     - 9.09
+     - 2.90
+     - 9.75
+     - 4.05
+     - 666
+     - 3.35
+   * - ss_hot
+     - 6.50
+     - 3.23
+     - 4.63
+     - 6.08
+     - 763
+     - 4.75
+   * - ff_cold
+     - 10.27
+     - 3.03
+     - 9.36
+     - 6.26
+     - 744
+     - 3.70
+   * - ff_hot
+     - 6.72
+     - 3.23
+     - 5.76
+     - 8.30
+     - 901
+     - 5.51
+
+The control path misses its ceiling at tt, ss_hot, ff_cold and ff_hot and
+meets it only at ss_cold. The 100 MHz column is the white floor of the same
+path, 2.9 to 3.2 kΩ, which is under every ceiling, so the miss is the flicker
+noise of the five ``Mv`` and ``Mf`` (at 10 kHz the path reads 164 to 357 kΩ).
+More gate area on those devices is the next step
+(``mach-skew:loop:control_path``).
+
+The ring sits 4.1 to 8.3 dB over the bound. At the VCO's own power the loop
+puts its jitter at 3.35 to 5.51 ps against the 4 ps share, missed at ss_hot
+and ff_hot. Held to that share, the ring would need 1.71 mW at ff_hot at its
+measured excess, and the period jitter of ph0 must stay under 1.60 ps at
+ss_cold, the tightest corner (``mach-skew:loop:ring_jitter``). Which device of
+the stage dominates its noise has not been resolved.
+
+Run time
+--------
 
 .. list-table:: Run time on this machine (8 cores, shared)
    :header-rows: 1
@@ -321,6 +418,8 @@ and by 1.4 % at ss.
      - 365 s (16 min of CPU)
    * - ``signoff run --only drc,lvs,pex,lef`` on the vco alone
      - 11 s
+   * - spec stage of the full ``signoff run signoff/pll.toml`` at f255b2d (vco and cp benches, five corners each)
+     - 211 s
 
 The extracted ring now has 69 devices (every finger extracts as a device)
 against 24 for the first VCO, so the bench costs about 100 s per simulated µs
@@ -331,8 +430,8 @@ Known weaknesses
 
 The margins are smaller than the targets that we keep against the rows.
 f(0.4 V) is within 10 MHz of its limit at both ff corners, and the tuning
-slope at 200 MHz exceeds the 250 MHz/V of the loop plan at ss_hot (259) and
-reaches it at tt (249). The process spread of the floor (about 1.4 between ff
+slope at 200 MHz exceeds the 250 MHz/V of our kvco row at ss_hot (259.3) and
+nearly reaches it at tt (248.8). The process spread of the floor (about 1.4 between ff
 and ss) and of the V-to-I slope sets this. A longer ``Rv`` with a wider
 ``Mv`` widened the range but raised the slope at tt and ss_hot to 270 to
 290 MHz/V, and a shorter one lost f(1.4 V) at ss_cold.
@@ -341,8 +440,17 @@ The curve bends upwards at high control. Between 1.3 V and 1.4 V the slope
 reaches 450 MHz/V at ff_hot, which the loop sees while it pulls in from
 above.
 
-The ring draws 454 to 859 µA at 1.4 V control, over the 400 µA budget of the
-plan for the VCO. Most of it charges the MOS load capacitors.
+The ring draws 454 to 859 µA at 1.4 V control and 370 to 501 µA at its lock
+point (the tuning table), over the 400 µA budget of the plan for the VCO at
+every corner but ss_cold. Most of it charges the MOS load capacitors. Even so,
+the ring's noise misses its jitter share at ss_hot and ff_hot, because the
+stage sits 6.1 and 8.3 dB over the bound there.
+
+The control path's flicker noise misses its ceiling at four corners. Note
+that ``data/vco_noise.csv`` counts each stage's pull-down as if it acted all
+the time, while it sets the timing only while its stage switches, so the
+figure overstates the control path (``doc/characterise.rst``). How much has
+not been worked out.
 
 The load capacitors are MOS gates, so the node capacitance depends on the
 node voltage, and their share of the frequency spread follows the oxide
@@ -352,5 +460,6 @@ The ring nodes carry 18.5 fF to 19.9 fF of wiring (±3.6 %), and r5 also
 drives the buffer. The five ``Mv`` gates load ``vctrl`` with their gate
 capacitance, and each ``m`` node, which jumps at every falling edge of its
 stage, reaches ``vctrl`` through the gate-drain overlap of ``Mv`` and 0.95 fF
-of wiring. Jitter and the ripple on ``vctrl`` have not been measured for
-this ring yet.
+of wiring. The jitter above is the loop's estimate from ``.noise`` runs. No
+transient jitter bench and no measurement of the ripple on ``vctrl`` exist for
+this ring yet (``mach-skew:bench:jitter``).

@@ -93,7 +93,7 @@ set height [expr {$rows * $pitch}]
 # The top plate is contacted along a metal4 stripe through the middle of each unit rather
 # than under a full metal4 plate. Magic counts metal4 over metal3 as wiring capacitance
 # even where the top plate screens it, which put 36 fF on every unit (4.4 %); the stripe
-# leaves about 6 fF.
+# leaves about 8 fF.
 set stripe 2.0
 set stripe_half [expr {$stripe / 2.0}]
 set half [expr {$unit / 2.0}]
