@@ -460,7 +460,8 @@ def judge(results, choices, spec, budget, converter, capacitance, mim_f_per_um2)
 
 # report
 
-def _table(header, rows):
+def text_table(header, rows):
+    """Rows of cells as lines of left-aligned columns two spaces apart."""
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     return ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
             for row in [header] + rows]
@@ -473,7 +474,7 @@ def report_lines(design, sources):
     lines = [f"mach-skew loop {' '.join(str(source) for source in sources)}", ""]
 
     lines.append("Timing budget")
-    lines += _table(("share", "ps rms", "set by"), [
+    lines += text_table(("share", "ps rms", "set by"), [
         ("static skew", f"{timing.static_skew_s * 1e12:.2f}", "phase_skew row"),
         ("periodic error", f"{timing.periodic_s * 1e12:.2f}",
          f"a reference spur of {design.spur_target_dbc:.1f} dBc; the stretch row's "
@@ -487,7 +488,7 @@ def report_lines(design, sources):
     lines.append("")
 
     lines.append("VCO at each corner")
-    lines += _table(("corner", "v_lock V", "K_vco MHz/V", f"f({choices.control_low_v:g}) MHz",
+    lines += text_table(("corner", "v_lock V", "K_vco MHz/V", f"f({choices.control_low_v:g}) MHz",
                      f"f({choices.control_high_v:g}) MHz", "VCO mW", "I_cp/nom", "R/nom", "C/nom"),
                     [(r.corner.name, f"{r.vco.v_lock:.3f}", f"{r.vco.kvco / 1e6:.0f}", f"{r.vco.f_low / 1e6:.1f}",
                       f"{r.vco.f_high / 1e6:.1f}", f"{r.vco.supply_a * choices.vdd * 1e3:.3f}", f"{r.bias:.3f}",
@@ -496,7 +497,7 @@ def report_lines(design, sources):
     lines.append("")
 
     lines.append("Loop")
-    lines += _table(("value", "", "how"), [
+    lines += text_table(("value", "", "how"), [
         ("I_cp", f"{design.icp * 1e6:.1f} uA", f"resistor share at {design.rule_corner}, the largest K_vco T / I_cp"),
         ("R", f"{flt.r / 1e3:.2f} kOhm", "at tt"),
         ("C1", f"{flt.c1 * 1e12:.1f} pF", "at tt"),
@@ -509,7 +510,7 @@ def report_lines(design, sources):
     lines.append("")
 
     lines.append("Per corner")
-    lines += _table(("corner", "I_cp uA", "f_c MHz", "sampled", "PM deg", "sampled", "R ps", "ctrl kOhm",
+    lines += text_table(("corner", "I_cp uA", "f_c MHz", "sampled", "PM deg", "sampled", "R ps", "ctrl kOhm",
                      "ctrl max", "ring dB", "ring ps", "pump ps", "lock up us", "lock down us", "static ps",
                      "spur dBc"),
                     [(r.corner.name, f"{r.loop.icp * 1e6:.1f}", f"{r.crossover / 1e6:.3f}",
@@ -533,7 +534,7 @@ def report_lines(design, sources):
 
     missed = [verdict for verdict in design.verdicts if not verdict.met]
     lines.append(f"Verdicts: {len(design.verdicts) - len(missed)} met, {len(missed)} missed")
-    lines += _table(("", "item", "corner", "value", "limit"),
+    lines += text_table(("", "item", "corner", "value", "limit"),
                     [("met" if v.met else "MISSED", v.item, v.corner, v.value, v.limit) for v in design.verdicts])
     return lines
 

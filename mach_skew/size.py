@@ -10,7 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .converter import NARROWEST_FET_UM, SHORTEST_RESISTOR_UM, InputError, read_text
-from .loop_design import pick
+from .loop_design import pick, text_table
 from .tables import GENERATOR_MARK, MOS_COLUMNS, NEAREST_TOLERANCE, interpolate, nearest, read_rows
 
 GRID_UM = 0.005
@@ -504,18 +504,12 @@ def pump_failure(tried, nfet, pfet, corners, length_n, drain, ratio, up_ratio, s
 
 # report
 
-def _table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    return ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-            for row in [header] + rows]
-
-
 def report_lines(sizes, sources):
     choices = sizes.choices
     lines = [f"mach-skew size {' '.join(str(source) for source in sources)}", ""]
 
     lines.append(f"Devices at tt 27 C, I_cp {sizes.icp * 1e6:.1f} uA, I_ref {sizes.reference_a * 1e6:.3f} uA")
-    lines += _table(("device", "model", "W um", "L um", "gm/Id", "I uA", "area um2", "sigma %", "sigma of"),
+    lines += text_table(("device", "model", "W um", "L um", "gm/Id", "I uA", "area um2", "sigma %", "sigma of"),
                     [(device.role, device.model, f"{device.width_um:.3f}", f"{device.length_um:.3f}",
                       f"{device.gm_over_id:g}", f"{device.current_a * 1e6:.1f}", f"{device.area_um2:.1f}",
                       f"{device.mismatch * 100:.3f}", device.mismatch_kind) for device in sizes.devices.values()])
@@ -529,7 +523,7 @@ def report_lines(sizes, sources):
 
     lines.append(f"UP/DN mismatch from output conductance, cascoded, Vds {choices.mirror_vds_v:g} V, "
                  f"{sizes.swing_v:g} V either side of the middle")
-    lines += _table(("corner", "DN g_out/I 1/V", "UP g_out/I 1/V", "mismatch %"),
+    lines += text_table(("corner", "DN g_out/I 1/V", "UP g_out/I 1/V", "mismatch %"),
                     [(row.corner, f"{row.dn_ratio:.5f}", f"{row.up_ratio:.5f}", f"{row.mismatch * 100:.3f}")
                      for row in sizes.corners])
     lines.append(f"  worst corner: {sizes.worst_corner}")
@@ -542,7 +536,7 @@ def report_lines(sizes, sources):
 
     lines.append(f"Resistors in res_high_po_0p35 at tt, W {RESISTOR_WIDTH_UM:g} um, in as many pieces as "
                  "their schematics draw")
-    lines += _table(("resistor", "target kOhm", "pieces", "each um", "total um", "drawn kOhm", "error %"),
+    lines += text_table(("resistor", "target kOhm", "pieces", "each um", "total um", "drawn kOhm", "error %"),
                     [(name, f"{part.target_ohm / 1e3:.3f}", f"{part.pieces}", f"{part.piece_um:.3f}",
                       f"{part.length_um:.3f}", f"{part.drawn_ohm / 1e3:.3f}",
                       f"{(part.drawn_ohm / part.target_ohm - 1) * 100:+.3f}")
@@ -551,7 +545,7 @@ def report_lines(sizes, sources):
 
     lines.append(f"Capacitors in cap_mim_m3_1 at tt, units of {choices.lpf_unit_um:g} x {choices.lpf_unit_um:g} um, "
                  f"{sizes.unit_f * 1e12:.4f} pF each")
-    lines += _table(("capacitor", "target pF", "units", "drawn pF", "error %"),
+    lines += text_table(("capacitor", "target pF", "units", "drawn pF", "error %"),
                     [(name, f"{part.target_f * 1e12:.3f}", f"{part.units}", f"{part.drawn_f * 1e12:.3f}",
                       f"{(part.drawn_f / part.target_f - 1) * 100:+.3f}")
                      for name, part in (("C1", sizes.c1), ("C2", sizes.c2))])
@@ -559,7 +553,7 @@ def report_lines(sizes, sources):
 
     missed = [verdict for verdict in sizes.verdicts if not verdict[3]]
     lines.append(f"Verdicts: {len(sizes.verdicts) - len(missed)} met, {len(missed)} missed")
-    lines += _table(("", "item", "value", "limit"),
+    lines += text_table(("", "item", "value", "limit"),
                     [("met" if met else "MISSED", item, value, limit) for item, value, limit, met in sizes.verdicts])
     return lines
 
