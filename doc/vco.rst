@@ -47,9 +47,12 @@ about 5.7 kΩ referred to vctrl). It also gave 388 to 675 MHz/V.
 
 In this ring no bias node is shared. ``vctrl`` drives the gate of ``Mv`` in
 every stage directly, and the noise of each ``Mv`` and ``Rv`` only moves its
-own stage, where it adds to the ring's own noise instead of the control
-path's. The only common node is ``vctrl`` itself, which the loop filter
-drives. The resistor in the source of ``Mv`` makes the stage current close
+own stage. Its white part is sampled at that stage's transitions and counts
+as the ring's own noise. Its slow part, the flicker noise in the loop's band,
+still moves every transition of that stage the same way and so reaches the
+period much as a shared source would, only five times weaker in power for
+five independent stages; the control-path table counts it (see Noise below).
+The only common node is ``vctrl`` itself, which the loop filter drives. The resistor in the source of ``Mv`` makes the stage current close
 to (vctrl − V_GS) / R, which is more linear than a bare nfet and less
 sensitive to the nfet's corner, and it lowers the current noise of the
 branch.
