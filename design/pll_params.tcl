@@ -8,7 +8,7 @@ set bias_res_pieces 4
 set bias_diode_w 3.495
 set bias_diode_l 2.000
 set bias_diode_nf 2
-# filter capacitor on nbias, drawn by hand (doc/bias.rst)
+# filter capacitor on nbias, fixed sizes that the tool does not compute (doc/bias.rst)
 set bias_cap_w 16.0
 set bias_cap_l 6.0
 set bias_cap_nf 3

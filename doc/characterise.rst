@@ -363,11 +363,11 @@ vco bench.
      - 2.606 fF
      - the area and perimeter terms leave out the kit's small corner term; held to 2 %
    * - VCO control path at tt, white floor (100 MHz)
-     - 3923 Ω, by hand from the deck's own operating point
+     - 3923 Ω, a hand calculation from the deck's own operating point
      - 4030 Ω
      - +2.7 %, held to 15 % by the test; see below
    * - VCO control path at tt, g
-     - 0.793 mS, by hand
+     - 0.793 mS, the same hand calculation
      - 0.778 mS
      - −1.9 %, held to 5 %
    * - extracted VCO at ss_hot, 0.4 V and 1.4 V

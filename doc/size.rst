@@ -235,8 +235,9 @@ written to a temporary name beside it and renamed.
      - side of one MIM unit (µm) and the units of C1 and C2
      - 20.000, 114, 9
 
-The other pump devices, the bias cell's filter capacitor and the VCO are sized
-by hand and appear in the template as literal lines under their own comments.
+The other pump devices, the bias cell's filter capacitor and the VCO have fixed
+sizes that the tool does not compute (doc/cp.rst, doc/bias.rst, doc/vco.rst),
+and they appear in the template as literal lines under their own comments.
 mach-skew size writes no VCO size (``mach-skew:tool:size``).
 
 The present design
