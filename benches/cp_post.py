@@ -1,6 +1,7 @@
 """Figures of the cp bench from the sweeps and pulse runs that it wrote."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,10 @@ PULSE_CONTROLS = (0.4, 0.9, 1.4)
 PERIOD_S = 80e-9
 GRID_TOLERANCE = 1e-3
 
+# scale names that wrdata writes for a DC sweep and a transient
+SWEEP = "v-sweep"
+TIME = "time"
+
 # a pump whose current stays under this has not turned on; its mismatch means nothing
 MIN_CURRENT_A = 1e-6
 
@@ -21,17 +26,19 @@ class BenchError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Columns of a wrdata file whose header starts with the given names."""
+def read_table(path, names, scale):
+    """Columns of a wrdata file whose header is the scale and then the given names."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise BenchError(f"{path}: not a text file") from None
     if not lines:
         raise BenchError(f"{path}: empty")
     header = [name.lower() for name in lines[0].split()]
-    if header[1:] != [name.lower() for name in names]:
-        raise BenchError(f"{path}: header '{lines[0].strip()}' is not scale and {' '.join(names)}")
+    if header != [scale] + [name.lower() for name in names]:
+        raise BenchError(f"{path}: header '{lines[0].strip()}' is not {scale} and {' '.join(names)}")
     columns = [[] for _ in header]
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -41,6 +48,11 @@ def read_table(path, names):
             values = [float(field) for field in fields]
         except ValueError:
             raise BenchError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        # float() takes nan and inf, which would slip through every max() below
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: a value that is not finite in '{line.strip()}'")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise BenchError(f"{path}:{number}: the {scale} does not rise")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
@@ -64,7 +76,7 @@ def check_grid(path, controls):
 
 def pump_current(path):
     """Control voltages and the magnitude of the pump's current into vctrl."""
-    controls, currents = read_table(path, ["i(vc)"])
+    controls, currents = read_table(path, ["i(vc)"], SWEEP)
     check_grid(path, controls)
     return controls, currents
 
@@ -127,7 +139,7 @@ def figures(folder):
 
     try:
         path = folder / "cp_idle.txt"
-        idle_controls, idle, leak, supply = read_table(path, ["v(xdut.idle)", "i(vc)", "i(vdd)"])
+        idle_controls, idle, leak, supply = read_table(path, ["v(xdut.idle)", "i(vc)", "i(vdd)"], SWEEP)
         check_grid(path, idle_controls)
         results["buffer_offset_mv"] = max(
             abs(node - control) for node, control in zip(idle, idle_controls)) * 1e3
@@ -141,7 +153,7 @@ def figures(folder):
     charges = {}
     for control in PULSE_CONTROLS:
         try:
-            times, currents = read_table(folder / pulse_name(control), ["i(vc)"])
+            times, currents = read_table(folder / pulse_name(control), ["i(vc)"], TIME)
             charges[control] = charge(times, currents) * 1e15
         except BenchError as error:
             failures.append(f"pulse at {control:.1f} V: {error}")

@@ -11,7 +11,7 @@ netlist behind it.
 .. code-block:: sh
 
    mach-skew characterise                       # every table, 4 ngspice runs at a time
-   mach-skew characterise --only vco --jobs 2   # the two tuning tables only
+   mach-skew characterise --only vco,vconoise   # the tuning tables and the VCO noise made from them
    mach-skew characterise --only vconoise       # the VCO's noise at the lock points
    make data                                    # extracts the VCO first, then all tables
 
@@ -209,7 +209,9 @@ extracted tuning table reaches f_ref × divide = 200 MHz, found by the same
 parabola as the loop uses. A corner that the tuning table lacks, or whose curve
 never reaches 200 MHz, stops the kind before any run. When ``vco`` and
 ``vconoise`` run together, the tuning table that the first writes is the one
-that the second reads.
+that the second reads. The loop refuses a noise table whose lock point lies
+more than 5 mV, or whose supply current more than 2 %, from the tuning
+table's own, since it then belongs to another VCO.
 
 The control-path deck holds the pull-down branches of all five stages in
 parallel, each ``Mn`` with its gate at VDD. Their common drain is held at VDD/2

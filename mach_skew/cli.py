@@ -5,6 +5,7 @@ import dataclasses
 import json
 import os
 import sys
+from pathlib import Path
 
 from . import budget as budget_module
 from . import loop_design, tables
@@ -99,9 +100,9 @@ def loop_from(arguments):
     spec = loop_design.read_spec(arguments.spec)
     tuning = tables.read_tuning(arguments.tuning)
     passives = tables.read_passives(arguments.passives)
-    nfet, _, _ = tables.read_sweeps(arguments.nfet, choices.bias_diode_l_um, choices.vdd / 2)
-    gamma_n, _ = tables.read_gamma(arguments.noise_nfet, choices.pump_mirror_l_um)
-    gamma_p, _ = tables.read_gamma(arguments.noise_pfet, choices.pump_mirror_l_um)
+    nfet, _, _ = tables.read_sweeps(arguments.nfet, choices.bias_diode_l_um, choices.vdd / 2, "nfet_01v8")
+    gamma_n, _ = tables.read_gamma(arguments.noise_nfet, choices.pump_mirror_l_um, "nfet_01v8")
+    gamma_p, _ = tables.read_gamma(arguments.noise_pfet, choices.pump_mirror_l_um, "pfet_01v8")
     vco_noise = tables.read_vco_noise(arguments.vco_noise)
     design = loop_design.design_loop(converter, result, choices, spec, tuning, passives, nfet, gamma_n, gamma_p,
                                      vco_noise)
@@ -124,7 +125,15 @@ def sizes_from(arguments, design, choices):
     return size_module.size(design, choices, nfet, pfet, passives, coefficients, arguments.pelgrom)
 
 
+INPUT_OPTIONS = ("converter", "tuning", "passives", "nfet", "pfet", "noise_nfet", "noise_pfet", "vco_noise",
+                 "pelgrom", "spec")
+
+
 def write_parameters(arguments, sizes):
+    out = Path(arguments.out).resolve()
+    for option in INPUT_OPTIONS:
+        if Path(getattr(arguments, option)).resolve() == out:
+            raise InputError(f"{arguments.out}: is the {option.replace('_', '-')} input; choose another --out")
     text = size_module.render(sizes, (arguments.converter, arguments.tuning))
     changed = size_module.write_atomically(arguments.out, text)
     return f"{'wrote' if changed else 'unchanged:'} {arguments.out}"

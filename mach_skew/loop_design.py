@@ -23,6 +23,11 @@ SPEC_ROWS = {
 LOCK_EXTRA_PERIODS = 8
 
 
+# how far the noise table's lock point and supply may sit from the tuning table's
+STALE_CONTROL_V = 0.005
+STALE_SUPPLY = 0.02
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -291,6 +296,15 @@ def design_loop(converter, budget, choices, spec, tuning, passives, nfet_sweeps,
             control_ohm=noise.control_ohm,
             ring_excess_db=noise.ring_excess_db,
         ))
+    for result in results:
+        # a noise table made at another lock point or supply belongs to another VCO or another tuning table
+        noise = vco_noise[result.corner.name]
+        if (abs(noise.control_v - result.vco.v_lock) > STALE_CONTROL_V
+                or abs(noise.supply_a / result.vco.supply_a - 1) > STALE_SUPPLY):
+            raise InputError(f"the VCO noise table's corner {result.corner.name} was made at "
+                             f"{noise.control_v:.3f} V and {noise.supply_a * 1e6:.1f} uA, but the tuning table locks "
+                             f"at {result.vco.v_lock:.3f} V and {result.vco.supply_a * 1e6:.1f} uA; run mach-skew "
+                             "characterise --only vco,vconoise")
     for result in results:
         low, high = result.vco.v_lock - choices.lock_preset_v, result.vco.v_lock + choices.lock_preset_v
         if low < 0 or high > choices.vdd:

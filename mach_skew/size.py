@@ -11,7 +11,7 @@ import jinja2
 
 from .converter import NARROWEST_FET_UM, SHORTEST_RESISTOR_UM, InputError, read_text
 from .loop_design import pick, text_table
-from .tables import GENERATOR_MARK, MOS_COLUMNS, NEAREST_TOLERANCE, interpolate, nearest, read_rows
+from .tables import GENERATOR_MARK, MOS_COLUMNS, NEAREST_TOLERANCE, check_device, interpolate, nearest, read_rows
 
 GRID_UM = 0.005
 RESISTOR_WIDTH_UM = 0.35
@@ -68,6 +68,7 @@ class DeviceTable:
     def __init__(self, path, device):
         self.path = path
         self.device = device
+        check_device(path, device)
         self.sweeps = {}
         for row in read_rows(path, MOS_COLUMNS):
             if row["id_a"] > 0 and row["w_um"] > 0:
@@ -295,6 +296,9 @@ def check_choices(choices, loop_choices):
     if loop_choices.pump_gm_over_id < largest:
         raise InputError(f"[noise] pump_gm_over_id is {loop_choices.pump_gm_over_id:g}, under the pump mirrors' "
                          f"{largest:g} in [size]; the pump's noise share must be taken at the larger")
+    if choices.pump_sink_vds_v >= loop_choices.control_low_v:
+        raise InputError(f"[size] pump_sink_vds_v of {choices.pump_sink_vds_v:g} V is not below the lowest "
+                         f"control voltage ({loop_choices.control_low_v:g} V), under which the sink must work")
     if choices.mirror_vds_v >= loop_choices.vdd:
         raise InputError(f"[size] mirror_vds_v of {choices.mirror_vds_v:g} V is not below vdd "
                          f"({loop_choices.vdd:g} V)")
@@ -604,8 +608,12 @@ def render(sizes, sources):
 def write_atomically(path, text):
     """Write through a temporary file in the same folder; an unchanged file is left alone."""
     path = Path(path)
+    if path.is_symlink():
+        raise InputError(f"{path}: is a link; give the file itself")
     if path.is_dir():
         raise InputError(f"{path}: is a folder, not a parameter file")
+    if path.exists() and not path.is_file():
+        raise InputError(f"{path}: is not a regular file")
     if not path.parent.is_dir():
         raise InputError(f"{path}: no folder {path.parent}")
     try:

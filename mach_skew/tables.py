@@ -170,8 +170,22 @@ class Sweep:
     gm_over_id: tuple
 
 
-def read_sweeps(path, length_um, vds_v):
+DEVICES = ("nfet_01v8", "pfet_01v8")
+
+
+def check_device(path, device):
+    """Refuse a table whose first line names another device than the one it is read for."""
+    if device is None:
+        return
+    first = read_text(path, "table").split("\n", 1)[0]
+    others = [other for other in DEVICES if other != device and f"sky130_fd_pr__{other}" in first]
+    if others and f"sky130_fd_pr__{device}" not in first:
+        raise InputError(f"{path}: a table of {others[0]}, read here for {device}")
+
+
+def read_sweeps(path, length_um, vds_v, device=None):
     """Vgs sweeps by (process, temperature) at the table's length and Vds nearest those asked for."""
+    check_device(path, device)
     rows = read_rows(path, MOS_COLUMNS)
     length = nearest({row["l_um"] for row in rows}, length_um, "length", path)
     drain = nearest({row["vds_v"] for row in rows}, vds_v, "Vds", path)
@@ -193,12 +207,13 @@ def read_sweeps(path, length_um, vds_v):
     return sweeps, length, drain
 
 
-def read_gamma(path, length_um):
+def read_gamma(path, length_um, device=None):
     """Channel-noise factor at 1 GHz against gm/Id by (process, temperature).
 
     The kit's flicker noise still dominates at 10 MHz in short devices, so the
     white channel noise is read well above its corner.
     """
+    check_device(path, device)
     rows = read_rows(path, NOISE_COLUMNS)
     if any(row["gamma_1ghz"] <= 0 or row["gm_s"] <= 0 for row in rows):
         raise InputError(f"{path}: a noise factor or gm that is not positive")

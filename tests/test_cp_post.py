@@ -48,13 +48,13 @@ def run_folder(folder, up=60e-6, down=-60e-6, idle_offset=0.01, charges=(0.5, -1
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(cp_post.BenchError, match="cannot read"):
-        cp_post.read_table(tmp_path / "cp_up.txt", ["i(vc)"])
+        cp_post.read_table(tmp_path / "cp_up.txt", ["i(vc)"], cp_post.SWEEP)
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "cp_up.txt").write_text("")
     with pytest.raises(cp_post.BenchError, match="empty"):
-        cp_post.read_table(tmp_path / "cp_up.txt", ["i(vc)"])
+        cp_post.read_table(tmp_path / "cp_up.txt", ["i(vc)"], cp_post.SWEEP)
 
 
 def test_garbled_number_fails(tmp_path):
@@ -62,21 +62,21 @@ def test_garbled_number_fails(tmp_path):
     write_sweep(path, [60e-6] * len(GRID))
     path.write_text(path.read_text().replace("6.000000000e-05", "6.0000e-0x", 1))
     with pytest.raises(cp_post.BenchError, match=":2: not a number"):
-        cp_post.read_table(path, ["i(vc)"])
+        cp_post.read_table(path, ["i(vc)"], cp_post.SWEEP)
 
 
 def test_short_row_fails(tmp_path):
     path = tmp_path / "cp_idle.txt"
     path.write_text(" v-sweep v(xdut.idle) i(vc) i(vdd)\n 4e-01 4e-01 1e-12\n")
     with pytest.raises(cp_post.BenchError, match="expected 4 columns, found 3"):
-        cp_post.read_table(path, ["v(xdut.idle)", "i(vc)", "i(vdd)"])
+        cp_post.read_table(path, ["v(xdut.idle)", "i(vc)", "i(vdd)"], cp_post.SWEEP)
 
 
 def test_wrong_header_fails(tmp_path):
     path = tmp_path / "cp_up.txt"
     write_sweep(path, [60e-6] * len(GRID), names=("i(vdd)",))
     with pytest.raises(cp_post.BenchError, match="header"):
-        cp_post.read_table(path, ["i(vc)"])
+        cp_post.read_table(path, ["i(vc)"], cp_post.SWEEP)
 
 
 # sweep grid
@@ -307,3 +307,37 @@ meas tran charge integ i(vc) from=0 to=80n
     assert abs(expected) > 0.1, "the charge is too small to check the sign against"
     measured = results[f"net_charge_{int(round(control * 10))}_fc"]
     assert measured == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+@pytest.mark.parametrize("row", [0, 10, 20])
+def test_a_value_that_is_not_finite_fails(tmp_path, value, row):
+    """float() takes nan and inf, and max() would then hide them as a mismatch of 0."""
+    controls = cp_post.control_grid()
+    path = tmp_path / "cp_up.txt"
+    lines = [" v-sweep i(vc)"] + [f" {control:.6e} {-60e-6:.6e}" for control in controls]
+    lines[row + 1] = f" {controls[row]:.6e} {value}"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(cp_post.BenchError, match="not finite"):
+        cp_post.read_table(path, ["i(vc)"], cp_post.SWEEP)
+
+
+def test_a_pulse_file_whose_time_does_not_rise_fails(tmp_path):
+    path = tmp_path / "cp_pulse_0.9.txt"
+    path.write_text(" time i(vc)\n 0 0\n 2e-9 1e-6\n 1e-9 1e-6\n 3e-9 0\n")
+    with pytest.raises(cp_post.BenchError, match="the time does not rise"):
+        cp_post.read_table(path, ["i(vc)"], cp_post.TIME)
+
+
+def test_a_sweep_read_as_a_pulse_fails(tmp_path):
+    path = tmp_path / "cp_pulse_0.9.txt"
+    path.write_text(" v-sweep i(vc)\n 0.4 0\n 0.45 1e-6\n")
+    with pytest.raises(cp_post.BenchError, match="is not time and i"):
+        cp_post.read_table(path, ["i(vc)"], cp_post.TIME)
+
+
+def test_a_file_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "cp_up.txt"
+    path.write_bytes(b" v-sweep i(vc)\n \xff\xfe 4e-01\n")
+    with pytest.raises(cp_post.BenchError, match="not a text file"):
+        cp_post.read_table(path, ["i(vc)"], cp_post.SWEEP)

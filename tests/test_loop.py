@@ -495,10 +495,13 @@ def test_committed_tables_give_a_loop_at_every_corner():
 
 def test_a_vco_of_180_to_250_mhz_per_v_closes_the_loop(tmp_path):
     """The what-if VCO of doc/loop.rst: window, margins, area and the resistor share all met."""
-    paths = {"tuning": ROOT / "tests" / "cases" / "loop" / "target_vco_tuning.csv",
+    # the committed noise table belongs to the drawn VCO, so this VCO gets synthetic rows at its own lock points
+    tuning = ROOT / "tests" / "cases" / "loop" / "target_vco_tuning.csv"
+    paths = {"tuning": tuning,
              "passives": ROOT / "data" / "passives.csv", "nfet": ROOT / "data" / "mos_nfet_01v8.csv",
              "noise_nfet": ROOT / "data" / "mos_noise_nfet_01v8.csv",
-             "noise_pfet": ROOT / "data" / "mos_noise_pfet_01v8.csv", "vco_noise": ROOT / "data" / "vco_noise.csv"}
+             "noise_pfet": ROOT / "data" / "mos_noise_pfet_01v8.csv",
+             "vco_noise": loop_tables.write_vco_noise(tmp_path / "vco_noise.csv", tuning=tuning)}
     done = run_tool("loop", CONVERTER, *table_arguments(paths), "--json")
     assert done.returncode == 0, done.stderr
     verdicts = json.loads(done.stdout)["verdicts"]
@@ -762,3 +765,44 @@ def test_loop_command_prints_the_control_path(tmp_path):
     verdicts = [v for v in figures["verdicts"] if v["item"] == "control path"]
     assert [v["corner"] for v in verdicts] == [name for name, _, _ in loop_tables.CORNERS]
     assert all(v["met"] for v in verdicts)
+
+
+@pytest.mark.parametrize("column, change, taken", [
+    ("vctrl_v", 0.0049, True), ("vctrl_v", 0.0051, False), ("vctrl_v", -0.0049, True), ("vctrl_v", -0.0051, False),
+    ("supply_ua", 1.0199, True), ("supply_ua", 1.0201, False), ("supply_ua", 0.9801, True),
+    ("supply_ua", 0.9799, False),
+])
+def test_noise_table_from_another_lock_point_is_refused(tmp_path, column, change, taken):
+    """The tt row moved just inside or just past 5 mV of vctrl or 2 % of supply from the tuning table's lock."""
+    paths = loop_tables.write_all(tmp_path)
+    lines = paths["vco_noise"].read_text().splitlines()
+    header = lines[1].split(",")
+    index = header.index(column)
+    for number, line in enumerate(lines[2:], start=2):
+        cells = line.split(",")
+        if cells[0] == "tt":
+            value = float(cells[index])
+            cells[index] = repr(value + change if column == "vctrl_v" else value * change)
+            lines[number] = ",".join(cells)
+    paths["vco_noise"].write_text("\n".join(lines) + "\n")
+    done = run_tool("loop", CONVERTER, *table_arguments(paths))
+    if taken:
+        assert done.returncode == 0, done.stderr
+    else:
+        assert done.returncode == 2
+        assert "the VCO noise table's corner tt was made at" in done.stderr and len(done.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("command, option, table, message", [
+    ("loop", "--nfet", "mos_pfet_01v8.csv", "a table of pfet_01v8, read here for nfet_01v8"),
+    ("loop", "--noise-nfet", "mos_noise_pfet_01v8.csv", "a table of pfet_01v8, read here for nfet_01v8"),
+    ("loop", "--noise-pfet", "mos_noise_nfet_01v8.csv", "a table of nfet_01v8, read here for pfet_01v8"),
+    ("size", "--pfet", "mos_nfet_01v8.csv", "a table of nfet_01v8, read here for pfet_01v8"),
+    ("size", "--nfet", "mos_pfet_01v8.csv", "a table of pfet_01v8, read here for nfet_01v8"),
+])
+def test_a_table_of_the_other_device_is_refused(tmp_path, command, option, table, message):
+    out = ["--out", tmp_path / "pll_params.tcl"] if command == "size" else []
+    done = run_tool(command, CONVERTER, option, ROOT / "data" / table, *out)
+    assert done.returncode == 2
+    assert message in done.stderr and len(done.stderr.splitlines()) == 1
+    assert not (tmp_path / "pll_params.tcl").exists()

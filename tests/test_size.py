@@ -43,7 +43,7 @@ LOOP = {"vdd": 1.8, "control_low_v": 0.4, "control_high_v": 1.4, "updn_mismatch"
         "bias_diode_l_um": 1.0, "bias_gm_over_id": 10.0, "pump_gm_over_id": 13.0, "pump_mirror_l_um": 1.0}
 CHOICES = SizeChoices(bias_reference_a=15e-6, bias_diode_fingers=2, bias_res_pieces=4, pump_mirror_gm_over_id=10.0,
                       pump_up_gm_over_id=13.0, pump_up_finger_um=12.0, pump_random_mismatch=0.01, mirror_vds_v=0.45,
-                      pump_sink_vds_v=0.45,
+                      pump_sink_vds_v=0.2,
                       lpf_unit_um=20.0, lpf_res_pieces=1, lpf_res_piece_um=20.0)
 ICP = 120e-6
 
@@ -54,7 +54,7 @@ def device_table(path, density, output=None, ratios=None):
     for process in ("tt", "ss", "ff"):
         for temp in (-40, 27, 125):
             for length, middle in density.items():
-                for vds in (0.45, 0.9):
+                for vds in (0.2, 0.45, 0.9):
                     conductance = output(process, temp, length, vds) if output else GDS_OVER_ID
                     sweep = ratios(process, temp, length) if ratios else RATIOS
                     for gate, ratio, scale in zip(GATES, sweep, SCALES):
@@ -711,7 +711,7 @@ def run_tool(*arguments, cwd=ROOT):
 def synthetic_converter(tmp_path, **values):
     """The committed file with the lengths and gm/Id that the loop's synthetic tables reach."""
     return converter_with(tmp_path, bias_diode_l_um="1.0", pump_mirror_l_um="1.0", pump_gm_over_id="10",
-                          pump_up_gm_over_id="10", pump_sink_vds_v="0.45", **values)
+                          pump_up_gm_over_id="10", pump_sink_vds_v="0.2", **values)
 
 
 def synthetic_arguments(folder):
@@ -721,7 +721,8 @@ def synthetic_arguments(folder):
     for name in ("nfet", "pfet"):
         path = loop_tables.write_mos(folder / f"{name}.csv")
         lines = path.read_text().splitlines()
-        path.write_text("\n".join(lines + [line.replace(",0.9,", ",0.45,", 1) for line in lines[2:]]) + "\n")
+        path.write_text("\n".join(lines + [line.replace(",0.9,", f",{drain},", 1) for drain in (0.2, 0.45)
+                                           for line in lines[2:]]) + "\n")
     lines = [MARK, "corner,process,temp_c,res,cap,res_high_po_0p35_ohm_per_sq,mim_m3_1_ff_per_um2,"
                    "mim_m3_1_ff_per_um,res_high_po_0p35_end_ohm"]
     for corner, process, temp in loop_tables.CORNERS:
@@ -826,10 +827,16 @@ def test_garbled_table_leaves_the_old_file(tmp_path):
     ("missing/pll_params.tcl", "no folder"),
     ("folder", "is a folder"),
     ("plain.txt/pll_params.tcl", "no folder"),
+    ("link.tcl", "is a link"),
+    ("fifo", "is not a regular file"),
+    ("converter.toml", "is the converter input"),
+    ("passives.csv", "is the passives input"),
 ])
 def test_bad_out_path_is_refused(tmp_path, where, message):
     (tmp_path / "folder").mkdir()
     (tmp_path / "plain.txt").write_text("x\n")
+    (tmp_path / "link.tcl").symlink_to(tmp_path / "plain.txt")
+    os.mkfifo(tmp_path / "fifo")
     done = run_tool("size", synthetic_converter(tmp_path), *synthetic_arguments(tmp_path), "--out", tmp_path / where)
     assert done.returncode == 2
     assert done.stdout == ""
@@ -866,3 +873,13 @@ def test_committed_parameter_file_is_the_tools_own(tmp_path):
     done = run_tool("design", "design/converter.toml", "--out", out)
     assert done.returncode == 0, done.stderr
     assert (ROOT / "design" / "pll_params.tcl").read_text() == out.read_text()
+
+
+@pytest.mark.parametrize("drain, taken", [(0.39, True), (0.4, False)])
+def test_sink_drain_at_the_lowest_control_voltage_is_refused(tables, drain, taken):
+    """The DN sink must work under the 0.4 V output, so its drain sits below it."""
+    if taken:
+        assert sized(tables, pump_sink_vds_v=drain).units > 0
+        return
+    with pytest.raises(InputError, match="pump_sink_vds_v of 0.4 V is not below the lowest control voltage"):
+        sized(tables, pump_sink_vds_v=drain)
