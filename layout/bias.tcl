@@ -125,18 +125,5 @@ pin VSS metal1 0 0 $width $ring_metal inout ground
 pin VDD metal2 [expr {$x_res0 - 0.15}] [expr {$height - $ring_metal}] [expr {$x_res0 + 0.15}] $height inout power
 pin nbias metal2 [expr {$width - $ring_metal}] [expr {$bar_y - 0.13}] $width [expr {$bar_y + 0.13}] output signal
 
-# Output
-select top cell
-file mkdir build/gds build/lef
-gds write build/gds/bias.gds
-lef write build/lef/bias.lef
-
-# Magic DRC, full rules
-# After the output on purpose, as in the vco: once the checker has run, gds write drops
-# the resistors' implant layers and they extract as generic poly resistors.
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "bias: [drc list count total] Magic DRC errors"
-quit -noprompt
+# Output and DRC
+finish_cell

@@ -64,10 +64,30 @@ proc via1 {x y {metal1 h} {metal2 v}} {
     rectangle via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Bounding box in um of one layer of a cell, or of the whole cell for an empty layer; the
+# edit cell returns to the cell under construction
+proc layer_box {cell layer} {
+    global top_cell
+    load $cell
+    set saved_units [units]
+    units microns
+    select top cell
+    if {$layer ne ""} {
+        box values -100um -100um 100um 100um
+        select clear
+        select area $layer
+    }
+    set bounds [select bbox]
+    select clear
+    units {*}$saved_units
+    load $top_cell
+    return $bounds
+}
+
 # Generated cell of a device, with its channel (resistor body) centre and, for a MOSFET,
 # the height of its gate contact above that centre
 proc device_cell {model parameters} {
-    global device_cells top_cell
+    global device_cells
     set key [list $model $parameters]
     if {![info exists device_cells($key)]} {
         set cell [magic::gencell_makecell sky130::$model {*}$parameters]
@@ -78,26 +98,14 @@ proc device_cell {model parameters} {
             *res_high_po* {set body xhrpoly}
             default {error "device_cell: no body layer known for $model"}
         }
-        load $cell
-        set saved_units [units]
-        units microns
-        select top cell
-        box values -100um -100um 100um 100um
-        select clear
-        select area $body
-        lassign [select bbox] left bottom right top
+        lassign [layer_box $cell $body] left bottom right top
         set centre_x [expr {($left + $right) / 2.0}]
         set centre_y [expr {($bottom + $top) / 2.0}]
         set pad {}
         if {$body in {nfet pfet}} {
-            select clear
-            select area pc
-            lassign [select bbox] left bottom right top
+            lassign [layer_box $cell pc] left bottom right top
             set pad [expr {($bottom + $top) / 2.0 - $centre_y}]
         }
-        select clear
-        units {*}$saved_units
-        load $top_cell
         set device_cells($key) [list $cell $centre_x $centre_y $pad]
     }
     return $device_cells($key)
@@ -183,7 +191,7 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 # Finger pitch, diffusion half-width and gate contact rows of a generated MOSFET. The rows are
 # heights of the contact centres above the channel centre, empty where the device has none.
 proc finger_geometry {model parameters} {
-    global finger_geometries top_cell
+    global finger_geometries
     set key [list $model $parameters]
     if {![info exists finger_geometries($key)]} {
         lassign [device_cell $model $parameters] cell centre_x centre_y
@@ -191,27 +199,13 @@ proc finger_geometry {model parameters} {
         set diffusion [expr {$body eq "pfet" ? "pdiff" : "ndiff"}]
         set nf [dict get $parameters nf]
         set l [dict get $parameters l]
-        load $cell
-        set saved_units [units]
-        units microns
-        select top cell
-        box values -100um -100um 100um 100um
-        select clear
-        select area $body
-        lassign [select bbox] left bottom right top
+        lassign [layer_box $cell $body] left bottom right top
         set pitch [expr {$nf > 1 ? ($right - $left - $l) / ($nf - 1) : $l + 0.29}]
-        select clear
-        select area $diffusion
-        lassign [select bbox] left bottom right top
+        lassign [layer_box $cell $diffusion] left bottom right top
         set half_width [expr {($right - $left) / 2.0}]
-        select clear
-        select area pc
-        lassign [select bbox] left bottom right top
+        lassign [layer_box $cell pc] left bottom right top
         set top_row [expr {$top > $centre_y ? $top - 0.085 - $centre_y : ""}]
         set bottom_row [expr {$bottom < $centre_y ? $bottom + 0.085 - $centre_y : ""}]
-        select clear
-        units {*}$saved_units
-        load $top_cell
         set finger_geometries($key) [list $pitch $half_width $top_row $bottom_row]
     }
     return $finger_geometries($key)
@@ -219,15 +213,24 @@ proc finger_geometry {model parameters} {
 
 # Half-length of a generated resistor from its centre to the ends of its contact heads
 proc resistor_reach {model parameters} {
-    global top_cell
     lassign [device_cell $model $parameters] cell
-    load $cell
-    set saved_units [units]
-    units microns
-    select top cell
-    lassign [select bbox] left bottom right top
-    select clear
-    units {*}$saved_units
-    load $top_cell
+    lassign [layer_box $cell ""] left bottom right top
     return [expr {($top - $bottom) / 2.0}]
+}
+
+# GDS and LEF of the cell under construction, then Magic's full DRC. The checker runs after
+# the output on purpose: once it has run, gds write drops the resistors' implant layers and
+# they extract as generic poly resistors.
+proc finish_cell {} {
+    global top_cell
+    select top cell
+    file mkdir build/gds build/lef
+    gds write build/gds/$top_cell.gds
+    lef write build/lef/$top_cell.lef
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "$top_cell: [drc list count total] Magic DRC errors"
+    quit -noprompt
 }

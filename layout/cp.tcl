@@ -314,18 +314,5 @@ foreach net $ports {
     pin $net metal4 0 [expr {$track($row,$net) - 0.17}] 0.6 [expr {$track($row,$net) + 0.17}] $class signal
 }
 
-# Output
-select top cell
-file mkdir build/gds build/lef
-gds write build/gds/cp.gds
-lef write build/lef/cp.lef
-
-# Magic DRC, full rules
-# After the output, as in the vco script, where running the checker first made gds write
-# drop a resistor's marker layer.
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "cp: [drc list count total] Magic DRC errors"
-quit -noprompt
+# Output and DRC
+finish_cell

@@ -175,18 +175,5 @@ pin vctrl metal4 [expr {$vctrl_x - 0.5}] $pin_bottom [expr {$vctrl_x + 0.5}] [ex
 pin vc1 metal4 [expr {$vc1_x - 0.5}] $pin_bottom [expr {$vc1_x + 0.5}] [expr {$pin_bottom + 1.0}] inout signal
 pin VSS metal3 0 0 2.0 2.0 inout ground
 
-# Output
-select top cell
-file mkdir build/gds build/lef
-gds write build/gds/lpf.gds
-lef write build/lef/lpf.lef
-
-# Magic DRC, full rules
-# After the output on purpose, as in the vco: once the checker has run, gds write drops
-# the resistor's implant layers and it extracts as a generic poly resistor.
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "lpf: [drc list count total] Magic DRC errors"
-quit -noprompt
+# Output and DRC
+finish_cell

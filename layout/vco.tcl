@@ -426,18 +426,5 @@ pin out metal2 [expr {$buffer_drain(2) - 0.13}] [expr {$track(3) - 0.13}] $width
 
 puts "vco: $width um x $height um, stage pitch $stage_pitch um"
 
-# Output
-select top cell
-file mkdir build/gds build/lef
-gds write build/gds/vco.gds
-lef write build/lef/vco.lef
-
-# Magic DRC, full rules
-# After the output on purpose: once the checker has run, gds write drops the resistors'
-# implant layers and they extract as generic poly resistors.
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "vco: [drc list count total] Magic DRC errors"
-quit -noprompt
+# Output and DRC
+finish_cell

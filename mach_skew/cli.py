@@ -139,11 +139,16 @@ def write_parameters(arguments, sizes):
     return f"{'wrote' if changed else 'unchanged:'} {arguments.out}"
 
 
-def run_size(arguments):
+def sized_from(arguments):
+    """Budget, loop and sizes of a converter file, with the parameter file written."""
     choices = load_size_choices(arguments.converter)
-    _, _, design = loop_from(arguments)
+    converter, result, design = loop_from(arguments)
     sizes = sizes_from(arguments, design, choices)
-    written = write_parameters(arguments, sizes)
+    return converter, result, design, sizes, write_parameters(arguments, sizes)
+
+
+def run_size(arguments):
+    _, _, _, sizes, written = sized_from(arguments)
     if arguments.json:
         return json.dumps(dict(size_module.as_dict(sizes), parameter_file=str(arguments.out)), indent=2)
     sources = (arguments.converter, arguments.tuning)
@@ -151,10 +156,7 @@ def run_size(arguments):
 
 
 def run_design(arguments):
-    choices = load_size_choices(arguments.converter)
-    converter, result, design = loop_from(arguments)
-    sizes = sizes_from(arguments, design, choices)
-    written = write_parameters(arguments, sizes)
+    converter, result, design, sizes, written = sized_from(arguments)
     if arguments.json:
         return json.dumps({
             "budget": json.loads(budget_json(arguments.converter, converter, result)),
