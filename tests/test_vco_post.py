@@ -170,6 +170,20 @@ def test_lock_point_near_either_end_of_the_grid(crossing):
     assert slope == pytest.approx(300, rel=1e-9)
 
 
+def test_lock_point_in_the_last_interval_takes_the_last_three_points():
+    # straight up to 1.2 V and a parabola from there, so that a window one point lower gives another answer
+    def tuning(control):
+        bend = max(control - 1.2, 0.0)
+        return 55 + 100 * control + 400 * bend ** 2
+
+    curve = [tuning(control) for control in GRID]
+    assert curve[-2] < vco_post.LOCK_FREQUENCY_MHZ < curve[-1]
+    control, slope = vco_post.lock_point(GRID, curve, vco_post.LOCK_FREQUENCY_MHZ)
+    bend = (-100 + math.sqrt(100 ** 2 + 4 * 400 * 25)) / (2 * 400)
+    assert control == pytest.approx(1.2 + bend, abs=1e-9)
+    assert slope == pytest.approx(100 + 800 * bend, rel=1e-9)
+
+
 def test_target_above_the_curve_fails():
     curve = [100 + 50 * index for index in range(len(GRID))]
     with pytest.raises(vco_post.BenchError, match="outside"):
