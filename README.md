@@ -35,7 +35,7 @@ numpy 2.4.6 and scipy 1.17.1 are the newest releases that the package registry s
 | Netgen and KLayout | run by signoff for LVS and DRC |
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification table over corners |
 | Python 3.11 | the mach-skew tool, bench post scripts and their tests |
-| numpy, scipy, sympy, jinja2, spicelib | mach-skew's dependencies, pinned in pyproject.toml and, with pytest and their own dependencies, in requirements.txt; .ci/run installs them and mach-skew into .venv |
+| numpy, scipy, sympy, jinja2, spicelib | mach-skew's dependencies, pinned in pyproject.toml and, with pytest, pytest-xdist (the tests run spread over the cores) and their own dependencies, in requirements.txt; .ci/run installs them and mach-skew into .venv |
 | sky130A | the process kit, in $PDK_ROOT |
 
 `signoff` is a tool that the project needs and does not contain. Its configuration is signoff/pll.toml, which includes signoff/pll.limits.toml, an exact copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
