@@ -13,6 +13,7 @@ netlist behind it.
    mach-skew characterise                       # every table, 4 ngspice runs at a time
    mach-skew characterise --only vco,vconoise   # the tuning tables and the VCO noise made from them
    mach-skew characterise --only vconoise       # the VCO's noise at the lock points
+   mach-skew characterise --only mismatch       # the two Pelgrom tables
    make data                                    # extracts the VCO first, then all tables
 
 .. list-table:: Options
@@ -60,7 +61,7 @@ The tables
      - drain-current noise at 1 kHz, 10 MHz and 1 GHz and the noise factor
      - ``.noise`` at every bias point
    * - ``pelgrom.csv``, ``pelgrom_fit.csv``
-     - threshold and current-factor spread per size, and a Pelgrom coefficient per device
+     - threshold and current-factor spread per size, and a Pelgrom coefficient per device and length group
      - DC sweeps of many instances in section tt_mm
    * - ``passives.csv``
      - res_high_po_0p35 and cap_mim_m3_1 at the five corners of ``signoff/pll.limits.toml``
@@ -108,23 +109,38 @@ subcircuits then draw ``AGAUSS(0,1,1)`` in their own ``.param`` line, scaled by
 shows that every instance gets a draw of its own. The six currents differ, two
 runs with ``.option seed=1`` give identical currents, and a run with seed 2
 gives other values. Each device and size then gets a deck of
-200 instances with its own seed (1 to 4 for the nfet sizes, 5 to 8 for the
-pfet), so any row can be rerun alone.
+200 instances with its own seed, so any row can be rerun alone.
+
+The sizes come in two groups. The long devices (W/L of 1/0.5, 2/1, 4/2 and
+8/4 µm, seeds 1 to 4 for the nfet and 5 to 8 for the pfet) serve the pump
+mirrors. The short devices have L = 0.15 µm and widths of 1.2, 2.4, 4.8 and
+9.6 µm (seeds 9 to 12 and 13 to 16), the range of the nfets and most of the
+pfets in phasegen's retiming flops and buffers. The short group was added
+later, and its seeds follow the long group's, so the long rows and their fit
+stayed byte for byte as they were. A further group must go at the end in the
+same way.
 
 For each instance the threshold is the gate voltage at which the drain current
 reaches 100 nA × W/L at 0.9 V drain, interpolated in log(Id) on a 1 mV grid. The
 current factor is the drain current at 0.3 V above that instance's own
 threshold. The fit uses the single-device form σ = A / √(W L), the same form as
 the kit's constants (its ``models_global.spice`` notes that a pair differs by
-√2 more). A is the mean of σ √(W L) over the sizes.
+√2 more). A is the mean of σ √(W L) over the sizes of one group, and
+``pelgrom_fit.csv`` has one row per device and group. Its ``sizes`` column
+lists the sizes of the group, so a reader picks the row whose lengths hold the
+length it needs (``mach-skew size`` takes the long rows for the pump mirrors and
+the short rows for the phase path, ``doc/size.rst``).
 
 The kit varies only the threshold of these two devices (``delvto``). There is no
-mobility or oxide term, so ``sigma_beta_pct`` comes out at 0.01 to 0.05 %, which
-is a by-product of the threshold definition. It must not be read as a real
-current-factor mismatch. The nfet's threshold term also carries geometry factors,
-which make σ at 1/0.5 µm 1.5 times a pure Pelgrom law. A single A therefore fits
-the nfet less well than the pfet. The rows per size are the better input for
-small devices.
+mobility or oxide term, so ``sigma_beta_pct`` comes out at 0.01 to 0.05 % on the
+long devices and up to 0.56 % on the short ones (pfet 1.2/0.15 µm), which is a
+by-product of the threshold definition. It must not be read as a real
+current-factor mismatch. The nfet's threshold term also carries geometry factors
+in 1/L, 1/W and 1/(W L), which make σ at 1/0.5 µm 1.5 times a pure Pelgrom law
+and σ √(W L) at L = 0.15 µm fall from 7.45 mV·µm at 1.2 µm to 5.13 mV·µm at
+9.6 µm. A single A therefore fits the nfet less well than the pfet, whose
+σ √(W L) stays between 5.29 and 5.87 mV·µm at L = 0.15 µm. The rows per size
+are the better input for small devices.
 
 .. list-table:: σ(Vt) in the committed table against the kit's own formula
    :header-rows: 1
@@ -154,10 +170,53 @@ small devices.
      - 0.596
      - 1.02
      - 1.04
+   * - 1.2/0.15
+     - 17.55
+     - 17.19
+     - 13.05
+     - 13.80
+   * - 2.4/0.15
+     - 10.54
+     - 9.78
+     - 9.24
+     - 9.76
+   * - 4.8/0.15
+     - 6.46
+     - 6.14
+     - 6.92
+     - 6.90
+   * - 9.6/0.15
+     - 4.28
+     - 4.08
+     - 4.41
+     - 4.88
 
-With 200 samples each σ has about 5 % of sampling scatter, and every row lies
-within that. The fit gives 4.04 mV·µm for the nfet and 5.81 mV·µm for the pfet,
-against the kit's pfet constant of 5.856 mV·µm.
+The kit's formula is its ``sw_mm_vth0`` constant (3.356 mV·µm for the nfet and
+5.856 mV·µm for the pfet) over √(W L), times the nfet's geometry factors. With
+200 samples each σ has about 5 % of sampling scatter. The long rows lie within
+that, and the short rows within 10 %.
+
+.. list-table:: ``data/pelgrom_fit.csv``
+   :header-rows: 1
+
+   * - Device
+     - Sizes (µm)
+     - A_vt (mV·µm)
+   * - nfet_01v8
+     - 1/0.5 to 8/4
+     - 4.04
+   * - pfet_01v8
+     - 1/0.5 to 8/4
+     - 5.81
+   * - nfet_01v8
+     - 1.2/0.15 to 9.6/0.15
+     - 6.10
+   * - pfet_01v8
+     - 1.2/0.15 to 9.6/0.15
+     - 5.56
+
+The short nfet's A is 1.5 times the long one's, so each part of the design
+must read the group at its own length.
 
 Passives
 ~~~~~~~~
@@ -400,8 +459,10 @@ Run cost
 
 The committed tables come from one run of ``mach-skew characterise`` with four
 jobs on the 8-core machine at hand, in 10 min 54 s of wall time, and the VCO
-noise table from a later run of its own kind. The CPU column counts the ngspice
-processes only.
+noise table from a later run of its own kind. The two Pelgrom tables with the
+short group come from ``mach-skew characterise --only mismatch --jobs 2``, 16
+runs in 245 s of ngspice CPU and 131 s of wall time, which gave the eight long
+rows back unchanged. The CPU column counts the ngspice processes only.
 
 .. list-table::
    :header-rows: 1
@@ -438,4 +499,6 @@ processes only.
 A device deck spends about 6 s of its CPU loading its ``.lib`` section, while
 signoff's corner header, which includes the same files one by one, loads in
 under 0.3 s. ``tests/test_characterise.py`` reruns one deck of each kind against
-the committed rows and takes about 38 s of wall time and 53 s of CPU.
+the committed rows, and the mismatch kind twice (nfet 8/4 µm and 1.2/0.15 µm).
+The seven reruns took 62 s of wall time and 63 s of CPU in one run, and the
+short mismatch deck's test alone took 21 s of CPU.

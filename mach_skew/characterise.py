@@ -52,6 +52,10 @@ DECADES_HZ = tuple(10.0 ** power for power in range(3, 10))
 
 # mismatch at tt 27 C
 MISMATCH_SIZES_UM = ((1, 0.5), (2, 1), (4, 2), (8, 4))
+MISMATCH_SHORT_SIZES_UM = ((1.2, 0.15), (2.4, 0.15), (4.8, 0.15), (9.6, 0.15))
+# Each group gets a Pelgrom fit of its own. A new group goes at the end, so that the seeds and rows of
+# the earlier ones stay as they are.
+MISMATCH_GROUPS = (MISMATCH_SIZES_UM, MISMATCH_SHORT_SIZES_UM)
 MISMATCH_SAMPLES = 200
 MISMATCH_DRAIN_V = 0.9
 MISMATCH_STEP_V = 0.001
@@ -297,8 +301,13 @@ def mismatch_gate_grid():
 
 
 def mismatch_seed(device, size):
-    """Seeds 1 to 4 for the nfet sizes and 5 to 8 for the pfet."""
-    return 1 + DEVICES.index(device) * len(MISMATCH_SIZES_UM) + MISMATCH_SIZES_UM.index(size)
+    """Seeds in group order, the nfet sizes before the pfet: 1 to 8 for the long devices, 9 to 16 for the short."""
+    first = 1
+    for group in MISMATCH_GROUPS:
+        if size in group:
+            return first + DEVICES.index(device) * len(group) + group.index(size)
+        first += len(DEVICES) * len(group)
+    raise SpiceError(f"no mismatch group holds {size[0]:g}/{size[1]:g} um")
 
 
 def mismatch_deck(kit, device, size, samples=MISMATCH_SAMPLES):
@@ -395,13 +404,17 @@ def pelgrom_fit_rows(rows):
 
 def mismatch_tables(pool, kit, **_):
     jobs = []
-    for device, size in itertools.product(DEVICES, MISMATCH_SIZES_UM):
-        def job(worker, device=device, size=size):
-            name = f"mismatch_{device}_{size[0]:g}_{size[1]:g}"
-            return mismatch_row(worker.simulate(name, mismatch_deck(kit, device, size)), device, size)
-        jobs.append(("mismatch", job))
+    for group in MISMATCH_GROUPS:
+        for device, size in itertools.product(DEVICES, group):
+            def job(worker, device=device, size=size):
+                name = f"mismatch_{device}_{size[0]:g}_{size[1]:g}"
+                return mismatch_row(worker.simulate(name, mismatch_deck(kit, device, size)), device, size)
+            jobs.append(("mismatch", job))
     rows = pool.run(jobs)
-    sizes = ", ".join(f"{width:g}/{length:g}" for width, length in MISMATCH_SIZES_UM)
+    fits = []
+    for group in MISMATCH_GROUPS:
+        fits += pelgrom_fit_rows([row for row in rows if (row[1], row[2]) in group])
+    sizes = " and ".join(", ".join(f"{width:g}/{length:g}" for width, length in group) for group in MISMATCH_GROUPS)
     return [
         ("pelgrom.csv",
          f"single nfet_01v8 and pfet_01v8 devices of W/L {sizes} um at tt_mm 27 C, {MISMATCH_SAMPLES} fixed-seed "
@@ -409,8 +422,9 @@ def mismatch_tables(pool, kit, **_):
          f"Vt + {OVERDRIVE_V:g} V, |Vds| = {MISMATCH_DRAIN_V:g} V",
          ("device", "w_um", "l_um", "samples", "seed", "sigma_vt_mv", "sigma_beta_pct"), rows),
         ("pelgrom_fit.csv",
-         "Pelgrom fit of pelgrom.csv, single-device form sigma = A / sqrt(W L)",
-         ("device", "a_vt_mv_um", "a_beta_pct_um", "sizes"), pelgrom_fit_rows(rows)),
+         "Pelgrom fit of pelgrom.csv, one row per device and length group, the group's sizes in the last column; "
+         "single-device form sigma = A / sqrt(W L)",
+         ("device", "a_vt_mv_um", "a_beta_pct_um", "sizes"), fits),
     ]
 
 

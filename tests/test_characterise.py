@@ -335,9 +335,55 @@ def test_a_device_that_never_reaches_its_threshold_current_is_no_sample():
 
 
 def test_seeds_differ_for_every_deck():
-    seeds = [characterise.mismatch_seed(device, size)
-             for device, size in itertools.product(characterise.DEVICES, characterise.MISMATCH_SIZES_UM)]
-    assert sorted(seeds) == list(range(1, len(seeds) + 1))
+    seeds = [characterise.mismatch_seed(device, size) for group in characterise.MISMATCH_GROUPS
+             for device, size in itertools.product(characterise.DEVICES, group)]
+    assert seeds == list(range(1, 17))
+
+
+def test_the_short_devices_leave_the_long_seeds_alone():
+    """The committed rows of 1/0.5 to 8/4 um were run with seeds 1 to 8 before the short group existed."""
+    long = [characterise.mismatch_seed(device, size)
+            for device, size in itertools.product(characterise.DEVICES, characterise.MISMATCH_SIZES_UM)]
+    assert long == list(range(1, 9))
+    assert characterise.mismatch_seed("nfet_01v8", (1.2, 0.15)) == 9
+    assert characterise.mismatch_seed("pfet_01v8", (9.6, 0.15)) == 16
+    with pytest.raises(spice.SpiceError, match="no mismatch group holds 3/0.15 um"):
+        characterise.mismatch_seed("nfet_01v8", (3, 0.15))
+
+
+class NamingWorker:
+    def simulate(self, name, deck):
+        return name
+
+
+class RunningPool:
+    """Runs each job on a worker that hands back the run's name in place of a raw file."""
+
+    def run(self, jobs):
+        return [job(NamingWorker()) for _, job in jobs]
+
+
+def test_each_length_group_gets_its_own_fit(monkeypatch):
+    """sigma = A / sqrt(W L) with A of 4 (nfet) and 6 (pfet) mV um on the long devices and 8 and 5 on the short."""
+    long_a = {"nfet_01v8": 4.0, "pfet_01v8": 6.0}
+    short_a = {"nfet_01v8": 8.0, "pfet_01v8": 5.0}
+
+    def row(raw, device, size):
+        width, length = size
+        area = math.sqrt(width * length)
+        a_vt = (short_a if length == 0.15 else long_a)[device]
+        return (device, width, length, 200, characterise.mismatch_seed(device, size), a_vt / area, 0.01 / area)
+
+    monkeypatch.setattr(characterise, "mismatch_row", row)
+    (_, title, _, rows), (_, fit_title, _, fits) = characterise.mismatch_tables(RunningPool(), Path("kit"))
+    assert [row[4] for row in rows] == list(range(1, 17))
+    assert "1/0.5, 2/1, 4/2, 8/4 and 1.2/0.15, 2.4/0.15, 4.8/0.15, 9.6/0.15 um" in title
+    assert "one row per device and length group" in fit_title
+    long, short = "1/0.5 2/1 4/2 8/4", "1.2/0.15 2.4/0.15 4.8/0.15 9.6/0.15"
+    assert [(device, sizes) for device, _, _, sizes in fits] == [
+        ("nfet_01v8", long), ("pfet_01v8", long), ("nfet_01v8", short), ("pfet_01v8", short)]
+    assert [fit[1] for fit in fits] == pytest.approx([4.0, 6.0, 8.0, 5.0])
+    assert [fit[2] for fit in fits] == pytest.approx([0.01] * 4)
 
 
 # passives
@@ -542,12 +588,12 @@ def test_pfet_noise_reproduces_the_committed_rows(worker):
             assert float(row[column]) == pytest.approx(value, rel=RERUN_TOLERANCE), (column, ours[5])
 
 
-def test_a_mismatch_deck_reproduces_its_committed_row(worker):
+@pytest.mark.parametrize("size", [(8, 4), (1.2, 0.15)], ids=["8-4", "1.2-0.15"])
+def test_a_mismatch_deck_reproduces_its_committed_row(worker, size):
     kit = spice.kit_folder()
-    size = (8, 4)
     deck = characterise.mismatch_deck(kit, "nfet_01v8", size)
     ours = characterise.mismatch_row(worker.simulate("mismatch", deck), "nfet_01v8", size)
-    row = committed("pelgrom.csv", device="nfet_01v8", w_um=8, l_um=4)
+    row = committed("pelgrom.csv", device="nfet_01v8", w_um=size[0], l_um=size[1])
     assert (int(row["samples"]), int(row["seed"])) == ours[3:5]
     assert float(row["sigma_vt_mv"]) == pytest.approx(ours[5], rel=RERUN_TOLERANCE)
     assert float(row["sigma_beta_pct"]) == pytest.approx(ours[6], rel=RERUN_TOLERANCE)
@@ -691,7 +737,24 @@ def test_pelgrom_table_has_three_sizes_and_forty_samples_per_device():
         assert len({(row["w_um"], row["l_um"]) for row in mine}) >= 3
         assert all(int(row["samples"]) >= 40 and float(row["sigma_vt_mv"]) > 0 for row in mine)
     assert len({row["seed"] for row in rows}) == len(rows)
-    assert [row["device"] for row in fits] == ["nfet_01v8", "pfet_01v8"]
+    assert [(row["device"], row["sizes"]) for row in fits] == [
+        (device, " ".join(f"{width:g}/{length:g}" for width, length in group))
+        for group in characterise.MISMATCH_GROUPS for device in characterise.DEVICES]
+
+
+def test_the_fits_follow_from_the_committed_rows():
+    _, rows = read_table("pelgrom.csv")
+    _, fits = read_table("pelgrom_fit.csv")
+    found = []
+    for group in characterise.MISMATCH_GROUPS:
+        mine = [(row["device"], float(row["w_um"]), float(row["l_um"]), int(row["samples"]), int(row["seed"]),
+                 float(row["sigma_vt_mv"]), float(row["sigma_beta_pct"])) for row in rows
+                if (float(row["w_um"]), float(row["l_um"])) in group]
+        found += characterise.pelgrom_fit_rows(mine)
+    assert [(row["device"], row["sizes"]) for row in fits] == [(device, sizes) for device, _, _, sizes in found]
+    for row, (_, a_vt, a_beta, _) in zip(fits, found):
+        assert float(row["a_vt_mv_um"]) == pytest.approx(a_vt, rel=1e-5)
+        assert float(row["a_beta_pct_um"]) == pytest.approx(a_beta, rel=1e-5)
 
 
 def test_passives_table_has_the_five_spec_corners():
