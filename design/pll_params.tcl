@@ -81,3 +81,61 @@ set vco_b1n_w 1.0
 set vco_b2p_w 4.0
 set vco_b2n_w 2.0
 set vco_buf_l 0.15
+
+# PFD, hand sizes (doc/pfd.rst); every device has L = 0.15 but the flops' pfets
+set pfd_hold_l 0.25
+set pfd_core_p_w 1.0
+set pfd_core_n_w 1.0
+set pfd_pull_p_w 3.0
+set pfd_reset_n_w 2.0
+set pfd_drv_p_w 4.0
+set pfd_drv_n_w 2.0
+set pfd_inv_p_w 4.0
+set pfd_inv_n_w 2.0
+set pfd_up_tg_p_w 4.0
+set pfd_up_tg_n_w 2.0
+set pfd_dn_tg_p_w 6.0
+set pfd_dn_tg_n_w 3.0
+set pfd_out_p_w 6.0
+set pfd_out_n_w 3.0
+set pfd_keep_p_w 2.0
+set pfd_keep_n_w 1.0
+set pfd_gate_p_w 2.0
+set pfd_gate_n_w 2.0
+
+# divide-by-16, hand sizes (doc/div16.rst)
+set div_l 0.15
+set div_p_l 0.25
+set div_p_w 1.0
+set div_n_w 1.0
+set div_out_p_w 1.0
+set div_out_n_w 0.5
+
+# phase generator: input buffer, star driver, Johnson counter and the flops' weak parts are hand
+# sizes (doc/phasegen.rst); every device has L = 0.15 but the feedback inverters
+set pg_in_p_w 1.0
+set pg_in_n_w 0.5
+set pg_star_p_w 8.0
+set pg_star_n_w 4.0
+set pg_j_p_w 1.0
+set pg_j_n_w 0.5
+set pg_tgm_p_w 0.6
+set pg_tgm_n_w 0.42
+set pg_fb_w 0.42
+set pg_fb_l 0.3
+set pg_fbtg_w 0.42
+
+# phase generator: retiming flops and output buffers, one common scale on their base widths for the
+# phase skew (doc/size.rst)
+set pg_rt_clk_p_w 3.090
+set pg_rt_clk_n_w 1.545
+set pg_rt_mst_p_w 3.090
+set pg_rt_mst_n_w 1.545
+set pg_rt_tg_p_w 3.090
+set pg_rt_tg_n_w 1.545
+set pg_rt_slv_p_w 3.090
+set pg_rt_slv_n_w 1.545
+set pg_buf1_p_w 6.180
+set pg_buf1_n_w 3.090
+set pg_buf2_p_w 18.540
+set pg_buf2_n_w 9.270

@@ -122,7 +122,7 @@ def sizes_from(arguments, design, choices):
     pfet = size_module.DeviceTable(arguments.pfet, "pfet_01v8")
     passives = size_module.read_passives(arguments.passives)
     coefficients = size_module.read_pelgrom(arguments.pelgrom)
-    return size_module.size(design, choices, nfet, pfet, passives, coefficients, arguments.pelgrom)
+    return size_module.size(design, choices, nfet, pfet, passives, coefficients, arguments.pelgrom, arguments.spec)
 
 
 INPUT_OPTIONS = ("converter", "tuning", "passives", "nfet", "pfet", "noise_nfet", "noise_pfet", "vco_noise",

@@ -278,11 +278,14 @@ class SizeChoices:
     lpf_unit_um: float
     lpf_res_pieces: int
     lpf_res_piece_um: float
+    phase_skew_sigma_s: float
+    phase_route_f: float
 
 
 SIZE_KEYS = ("bias_reference_ua", "bias_diode_fingers", "bias_res_pieces", "pump_mirror_gm_over_id",
              "pump_up_gm_over_id", "pump_up_finger_um", "pump_random_mismatch_pct", "mirror_vds_v",
-             "pump_sink_vds_v", "lpf_unit_um", "lpf_res_pieces", "lpf_res_piece_um")
+             "pump_sink_vds_v", "lpf_unit_um", "lpf_res_pieces", "lpf_res_piece_um", "phase_skew_sigma_ps",
+             "phase_route_ff")
 
 # the kit's generators: cap_mim_m3_1 sides of 2 to 30 um, res_high_po pieces of 0.5 um or more
 MIM_SIDE_UM = (2.0, 30.0)
@@ -325,6 +328,9 @@ def load_size_choices(path):
     if piece < SHORTEST_RESISTOR_UM:
         raise InputError(f"{size_where}: 'lpf_res_piece_um' must be at least {SHORTEST_RESISTOR_UM:g} um "
                          f"(res_high_po_0p35), not {piece:g}")
+    route = number(size, "phase_route_ff", size_where)
+    if route < 0:
+        raise InputError(f"{size_where}: 'phase_route_ff' must not be negative, not {route:g}")
 
     return SizeChoices(
         bias_reference_a=reference * 1e-6,
@@ -339,4 +345,6 @@ def load_size_choices(path):
         lpf_unit_um=unit,
         lpf_res_pieces=counted(size, "lpf_res_pieces", size_where),
         lpf_res_piece_um=piece,
+        phase_skew_sigma_s=positive(size, "phase_skew_sigma_ps", size_where) * 1e-12,
+        phase_route_f=float(route) * 1e-15,
     )

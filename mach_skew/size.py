@@ -1,4 +1,4 @@
-"""Bias, pump mirror and loop filter sizes from the loop's design and the characterisation tables."""
+"""Bias, pump mirror, loop filter and phase path sizes from the loop's design and the characterisation tables."""
 
 import csv
 import math
@@ -9,6 +9,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import phase
 from .converter import NARROWEST_FET_UM, SHORTEST_RESISTOR_UM, InputError, read_text
 from .loop_design import pick, text_table
 from .tables import GENERATOR_MARK, MOS_COLUMNS, NEAREST_TOLERANCE, check_device, interpolate, nearest, read_rows
@@ -27,9 +28,10 @@ TYPICAL = ("tt", 27.0)
 
 PASSIVE_COLUMNS = ("corner", "res_high_po_0p35_ohm_per_sq", "res_high_po_0p35_end_ohm",
                    "mim_m3_1_ff_per_um2", "mim_m3_1_ff_per_um")
-PELGROM_COLUMNS = ("device", "a_vt_mv_um", "a_beta_pct_um")
+PELGROM_COLUMNS = ("device", "a_vt_mv_um", "a_beta_pct_um", "sizes")
 
 TEMPLATE = "pll_params.tcl.j2"
+LIMITS = "signoff/pll.limits.toml"
 
 
 class GainNotReached(InputError):
@@ -156,8 +158,38 @@ def read_passives(path, corner="tt"):
                     row["mim_m3_1_ff_per_um2"] * 1e-15, row["mim_m3_1_ff_per_um"] * 1e-15)
 
 
+@dataclass(frozen=True)
+class Pelgrom:
+    a_vt: float
+    a_beta: float
+    # the shortest and longest devices that the fit was made on
+    shortest_um: float
+    longest_um: float
+
+    def distance(self, length_um):
+        """How far a length lies outside the fitted lengths, as a log ratio, and 0 inside them."""
+        return max(math.log(self.shortest_um / length_um), math.log(length_um / self.longest_um), 0.0)
+
+
+def fit_lengths(text, where):
+    """Lengths of a sizes cell such as '1/0.5 2/1'."""
+    wrong = InputError(f"{where}: 'sizes' is not a list of W/L in um: '{text.strip()}'")
+    lengths = []
+    for size in text.split():
+        try:
+            width, length = (float(part) for part in size.split("/"))
+        except ValueError:
+            raise wrong from None
+        if not (math.isfinite(width) and math.isfinite(length) and width > 0 and length > 0):
+            raise wrong
+        lengths.append(length)
+    if not lengths:
+        raise wrong
+    return lengths
+
+
 def read_pelgrom(path):
-    """Pelgrom coefficients by device: A_vt in V um and A_beta as a fraction um."""
+    """Pelgrom fits by device, shortest lengths first: A_vt in V um, A_beta as a fraction um, the lengths fitted."""
     lines = read_text(path, "table").splitlines()
     if not lines or not lines[0].startswith(GENERATOR_MARK):
         raise InputError(f"{path}: the first line does not name the table's generator")
@@ -171,7 +203,7 @@ def read_pelgrom(path):
             raise InputError(f"{path}:{number}: expected {len(reader.fieldnames)} fields")
         device = row["device"].strip()
         values = []
-        for column in PELGROM_COLUMNS[1:]:
+        for column in PELGROM_COLUMNS[1:3]:
             try:
                 value = float(row[column])
             except ValueError:
@@ -179,22 +211,27 @@ def read_pelgrom(path):
             if not math.isfinite(value) or value < 0:
                 raise InputError(f"{path}:{number}: '{column}' must be a finite number of at least 0")
             values.append(value)
-        if device in coefficients:
-            raise InputError(f"{path}: device {device} is listed twice")
-        coefficients[device] = (values[0] * 1e-3, values[1] / 100)
+        lengths = fit_lengths(row["sizes"], f"{path}:{number}")
+        fit = Pelgrom(values[0] * 1e-3, values[1] / 100, min(lengths), max(lengths))
+        for other in coefficients.get(device, ()):
+            if fit.shortest_um <= other.longest_um and other.shortest_um <= fit.longest_um:
+                raise InputError(f"{path}: device {device} is listed twice for L = {fit.shortest_um:g} to "
+                                 f"{fit.longest_um:g} um")
+        coefficients[device] = tuple(sorted((*coefficients.get(device, ()), fit), key=lambda entry: entry.shortest_um))
     return coefficients
 
 
-def pelgrom(coefficients, device, path):
+def pelgrom(coefficients, device, path, length_um):
+    """The fit whose lengths hold the length, or else the nearest, the shorter on a tie."""
     if device not in coefficients:
         raise InputError(f"{path}: no row for {device}")
-    return coefficients[device]
+    return min(coefficients[device], key=lambda fit: (fit.distance(length_um), fit.shortest_um))
 
 
 def pair_mismatch(coefficient, gm_over_id, width_um, length_um):
     """Relative sigma of the current ratio of two equal devices."""
-    a_vt, a_beta = coefficient
-    return math.sqrt(2) * math.hypot(gm_over_id * a_vt, a_beta) / math.sqrt(width_um * length_um)
+    return (math.sqrt(2) * math.hypot(gm_over_id * coefficient.a_vt, coefficient.a_beta)
+            / math.sqrt(width_um * length_um))
 
 
 # sizes
@@ -263,6 +300,7 @@ class Sizes:
     skipped: list
     random_updn: float
     mim_area_um2: float
+    phase: object
     verdicts: list
     parameters: dict
 
@@ -304,8 +342,8 @@ def check_choices(choices, loop_choices):
                          f"({loop_choices.vdd:g} V)")
 
 
-def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
-    """Every size of the bias, pump mirrors and loop filter."""
+def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path, limits=LIMITS):
+    """Every size of the bias, pump mirrors, loop filter and phase path."""
     loop_choices = design.choices
     check_choices(choices, loop_choices)
     vdd = loop_choices.vdd
@@ -316,11 +354,15 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
     # The kit's current density grows with width (about 7 % from 3.4 to 33 um at L = 1 um), so the DN
     # sink and the UP feed are whole copies of one bias diode finger and I_ref follows from their count.
     fingers = choices.bias_diode_fingers
-    nfet_pelgrom = pelgrom(coefficients, nfet.device, pelgrom_path)
-    pfet_pelgrom = pelgrom(coefficients, pfet.device, pelgrom_path)
+
+    # Each part reads the Pelgrom fit nearest its own length. The phase path's are looked up first, so
+    # that a device without a fit stops the tool before any sizing.
+    short = {model: pelgrom(coefficients, table.device, pelgrom_path, phase.LENGTH_UM)
+             for model, table in (("nfet", nfet), ("pfet", pfet))}
 
     # bias diode and resistor, on the nfet sweep that the loop's bias spread reads
     length_n = nfet.length(loop_choices.bias_diode_l_um)
+    nfet_pelgrom = pelgrom(coefficients, nfet.device, pelgrom_path, length_n)
     diode = nfet.point(*TYPICAL, length_n, vdd / 2, loop_choices.bias_gm_over_id)
     if diode.vgs >= vdd:
         raise InputError(f"the bias diode needs {diode.vgs:.3f} V, not below vdd")
@@ -340,8 +382,9 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
     sink_mismatch = pair_mismatch(nfet_pelgrom, ratio, sink_width, length_n)
     if sink_mismatch > limit:
         needed = next((length for length in nfet.lengths if length > length_n
-                       and pair_mismatch(nfet_pelgrom, ratio, icp / nfet.point(*TYPICAL, length, vdd / 2,
-                                                                                ratio).density, length) <= limit),
+                       and pair_mismatch(pelgrom(coefficients, nfet.device, pelgrom_path, length), ratio,
+                                         icp / nfet.point(*TYPICAL, length, vdd / 2, ratio).density,
+                                         length) <= limit),
                       None)
         raise InputError(
             f"the DN sink at {icp * 1e6:.1f} uA needs L = {needed:g} um for {limit * 100:g} % random mismatch "
@@ -367,7 +410,8 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
         except GainNotReached as error:
             skipped.append((length_p, str(error)))
             continue
-        random = pair_mismatch(pfet_pelgrom, up_ratio, width_p, length_p)
+        random = pair_mismatch(pelgrom(coefficients, pfet.device, pelgrom_path, length_p), up_ratio, width_p,
+                               length_p)
         rows = updn_rows(sink_ratios, up_rows, swing)
         worst = pick(rows, lambda row: row.mismatch)
         tried.append((length_p, width_p, random, worst))
@@ -386,7 +430,7 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
     devices = {
         "bias_diode": Device("bias diode", nfet.device, bias_width, length_n,
                              loop_choices.bias_gm_over_id, reference,
-                             math.hypot(loop_choices.bias_gm_over_id * nfet_pelgrom[0], nfet_pelgrom[1])
+                             math.hypot(loop_choices.bias_gm_over_id * nfet_pelgrom.a_vt, nfet_pelgrom.a_beta)
                              / math.sqrt(bias_width * length_n), "single"),
         "dn_sink": Device("DN sink", nfet.device, sink_width, length_n, ratio, icp, sink_mismatch,
                           "with the UP feed"),
@@ -406,6 +450,12 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
     c2 = capacitor(flt.c2, unit_f, "C2")
     mim_area = (c1.units + c2.units) * choices.lpf_unit_um ** 2
 
+    # phase path, from the threshold mismatch alone
+    phase_sizes = phase.size_phase(choices.phase_skew_sigma_s, choices.phase_route_f, nfet, pfet,
+                                   {model: fit.a_vt for model, fit in short.items()}, design.spec.corners,
+                                   phase.read_loads(limits))
+    fitted = max(fit.shortest_um for fit in short.values())
+
     verdicts = [
         ("bias resistor piece", f"{bias_resistor.piece_um:.3f} um", f">= {SHORTEST_RESISTOR_UM:g} (the kit's least)",
          bias_resistor.piece_um >= SHORTEST_RESISTOR_UM),
@@ -419,6 +469,11 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
          all(length >= loop_choices.pump_mirror_l_um * (1 - NEAREST_TOLERANCE) for length in (length_p, length_n))),
         ("C1 + C2 units in the MIM area", f"{mim_area:.0f} um2 ({c1.units + c2.units} units)",
          f"<= {loop_choices.mim_area_um2:g} um2", mim_area <= loop_choices.mim_area_um2),
+        phase.verdict(phase_sizes),
+        # The kit's threshold mismatch grows faster than 1 / sqrt(W L) in short nfets, so a fit on
+        # longer devices understates the phase path's.
+        ("Pelgrom fit down to the phase path's length", f"{fitted:g} um (the longer of the two shortest)",
+         f"<= {phase.LENGTH_UM:g} um", fitted <= phase.LENGTH_UM * (1 + NEAREST_TOLERANCE)),
     ]
 
     scale = icp / PUMP_DRAWN_A
@@ -443,6 +498,7 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
         "lpf_unit_um": on_grid(choices.lpf_unit_um),
         "lpf_c1_units": c1.units,
         "lpf_c2_units": c2.units,
+        **phase_sizes.widths,
     }
 
     widths = {name: value for name, value in parameters.items() if name.endswith("_w")}
@@ -470,6 +526,7 @@ def size(design, choices, nfet, pfet, passives, coefficients, pelgrom_path):
         skipped=skipped,
         random_updn=math.hypot(sink_mismatch, source_mismatch),
         mim_area_um2=mim_area,
+        phase=phase_sizes,
         verdicts=verdicts,
         parameters=parameters,
     )
@@ -555,6 +612,9 @@ def report_lines(sizes, sources):
                      for name, part in (("C1", sizes.c1), ("C2", sizes.c2))])
     lines.append("")
 
+    lines += phase.report_lines(sizes.phase)
+    lines.append("")
+
     missed = [verdict for verdict in sizes.verdicts if not verdict[3]]
     lines.append(f"Verdicts: {len(sizes.verdicts) - len(missed)} met, {len(missed)} missed")
     lines += text_table(("", "item", "value", "limit"),
@@ -585,6 +645,7 @@ def as_dict(sizes):
         "capacitors": {name: {"target_f": part.target_f, "units": part.units, "drawn_f": part.drawn_f}
                        for name, part in (("c1", sizes.c1), ("c2", sizes.c2))},
         "mim_area_um2": sizes.mim_area_um2,
+        "phase": phase.as_dict(sizes.phase),
         "parameters": sizes.parameters,
         "verdicts": [{"item": item, "value": value, "limit": limit, "met": met}
                      for item, value, limit, met in sizes.verdicts],

@@ -567,7 +567,7 @@ def converter_with(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("lock_start_span_ns = 80 ", "lock_start_span_ns = 80.001 ", "longer than the 80 ns reference period"),
     ("f_ref = 12.5e6", "f_ref = 13e6", "must equal fs"),
-    ("reset_pulse_ps = 200 ", "reset_pulse_ps = 20000 ", "quarter of the reference period"),
+    ("reset_pulse_ps = 360 ", "reset_pulse_ps = 20000 ", "quarter of the reference period"),
     ("vdd = 1.8", "vdd = 1.9", "corner tt has 1.8 V"),
     ("lock_preset_mv = 100 ", "lock_preset_mv = 820 ", "leaves the rails"),
     ("slices = 4", "slices = 32", "whole number of times"),

@@ -146,7 +146,7 @@ def rendered(folder, icp):
     sizes = size.size(design, load_size_choices(CONVERTER), size.DeviceTable(DATA / "mos_nfet_01v8.csv", "nfet_01v8"),
                       size.DeviceTable(DATA / "mos_pfet_01v8.csv", "pfet_01v8"),
                       size.read_passives(DATA / "passives.csv"), size.read_pelgrom(DATA / "pelgrom_fit.csv"),
-                      DATA / "pelgrom_fit.csv")
+                      DATA / "pelgrom_fit.csv", ROOT / "signoff" / "pll.limits.toml")
     path = folder / "pll_params.tcl"
     path.write_text(size.render(sizes, [CONVERTER.relative_to(ROOT)]))
     return sizes, path
