@@ -11,6 +11,8 @@ CONTROL_HIGH = 1.4
 CONTROL_STEP = 0.05
 CONTROL_MIDDLE = 0.9
 PULSE_CONTROLS = (0.4, 0.9, 1.4)
+# upb and dnb against up and dn in each pulse run, in ps
+SKEWS = {0: "", -20: "_early", 20: "_late"}
 PERIOD_S = 80e-9
 GRID_TOLERANCE = 1e-3
 
@@ -118,8 +120,8 @@ def charge(times, currents, start=0.0, stop=PERIOD_S):
     return total
 
 
-def pulse_name(control):
-    return f"cp_pulse_{control:.1f}.txt"
+def pulse_name(control, skew=0):
+    return f"cp_pulse_{control:.1f}_{skew}.txt"
 
 
 def figures(folder):
@@ -151,15 +153,25 @@ def figures(folder):
         failures.append(f"idle: {error}")
 
     charges = {}
-    for control in PULSE_CONTROLS:
-        try:
-            times, currents = read_table(folder / pulse_name(control), ["i(vc)"], TIME)
-            charges[control] = charge(times, currents) * 1e15
-        except BenchError as error:
-            failures.append(f"pulse at {control:.1f} V: {error}")
-    for control, value in charges.items():
-        results[f"net_charge_{int(round(control * 10))}_fc"] = value
-    if len(charges) == len(PULSE_CONTROLS):
+    for skew in SKEWS:
+        for control in PULSE_CONTROLS:
+            try:
+                times, currents = read_table(folder / pulse_name(control, skew), ["i(vc)"], TIME)
+                charges[control, skew] = charge(times, currents) * 1e15
+            except BenchError as error:
+                failures.append(f"pulse at {control:.1f} V, skew {skew} ps: {error}")
+    for (control, skew), value in charges.items():
+        results[f"net_charge_{int(round(control * 10))}{SKEWS[skew]}_fc"] = value
+
+    # each skew's charge of the largest magnitude, signed, then the worst of every case
+    if "icp_ua" in results:
+        for skew, suffix in SKEWS.items():
+            values = [charges[control, skew] for control in PULSE_CONTROLS
+                      if (control, skew) in charges]
+            if len(values) == len(PULSE_CONTROLS):
+                largest = max(values, key=abs)
+                results[f"net_charge{suffix or '_exact'}_ps"] = largest / results["icp_ua"] * 1e3
+    if len(charges) == len(PULSE_CONTROLS) * len(SKEWS):
         worst = max(abs(value) for value in charges.values())
         results["net_charge_fc"] = worst
         if "icp_ua" in results:

@@ -34,14 +34,15 @@ def triangle(area_fc, stop=cp_post.PERIOD_S):
 
 
 def run_folder(folder, up=60e-6, down=-60e-6, idle_offset=0.01, charges=(0.5, -1.0, 2.0),
-               supply=-150e-6):
+               supply=-150e-6, early=(-0.4, -1.5, -1.8), late=(0.3, 0.6, -0.9)):
     write_sweep(folder / "cp_up.txt", [up] * len(GRID))
     write_sweep(folder / "cp_dn.txt", [down] * len(GRID))
     write_sweep(folder / "cp_idle.txt",
                 [(control + idle_offset, 1e-12, supply) for control in GRID],
                 names=("v(xdut.idle)", "i(vc)", "i(vdd)"))
-    for control, area in zip(cp_post.PULSE_CONTROLS, charges):
-        write_pulse(folder / cp_post.pulse_name(control), *triangle(area))
+    for skew, areas in ((0, charges), (-20, early), (20, late)):
+        for control, area in zip(cp_post.PULSE_CONTROLS, areas):
+            write_pulse(folder / cp_post.pulse_name(control, skew), *triangle(area))
 
 
 # reading
@@ -190,6 +191,11 @@ def test_figures_of_a_complete_folder(tmp_path):
     assert results["cp_supply_ua"] == pytest.approx(150.0)
     assert results["net_charge_4_fc"] == pytest.approx(0.5, rel=1e-6)
     assert results["net_charge_9_fc"] == pytest.approx(-1.0, rel=1e-6)
+    assert results["net_charge_14_early_fc"] == pytest.approx(-1.8, rel=1e-6)
+    assert results["net_charge_9_late_fc"] == pytest.approx(0.6, rel=1e-6)
+    assert results["net_charge_exact_ps"] == pytest.approx(2.0 / 60.0 * 1e3, rel=1e-6)
+    assert results["net_charge_early_ps"] == pytest.approx(-1.8 / 60.0 * 1e3, rel=1e-6)
+    assert results["net_charge_late_ps"] == pytest.approx(-0.9 / 60.0 * 1e3, rel=1e-6)
     assert results["net_charge_fc"] == pytest.approx(2.0, rel=1e-6)
     assert results["net_charge_ps"] == pytest.approx(2.0 / 60.0 * 1e3, rel=1e-6)
 
@@ -201,6 +207,25 @@ def test_worst_charge_is_the_largest_magnitude(tmp_path, charges, worst):
     results, failures = cp_post.figures(tmp_path)
     assert failures == []
     assert results["net_charge_fc"] == pytest.approx(worst, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_charge_over_the_skewed_cases_in_either_order(tmp_path, order):
+    early, late = ((0.1, -2.2, 0.2), (0.1, 0.2, 2.1))[::order]
+    run_folder(tmp_path, charges=(0.5, -1.0, 0.8), early=early, late=late)
+    results, failures = cp_post.figures(tmp_path)
+    assert failures == []
+    assert results["net_charge_fc"] == pytest.approx(2.2, rel=1e-6)
+    assert results["net_charge_ps"] == pytest.approx(2.2 / 60.0 * 1e3, rel=1e-6)
+    assert results["net_charge_early_ps"] == pytest.approx(max(early, key=abs) / 60.0 * 1e3)
+    assert results["net_charge_late_ps"] == pytest.approx(max(late, key=abs) / 60.0 * 1e3)
+
+
+def test_a_skewed_case_just_past_the_row(tmp_path):
+    """60 ps of net charge over 60 uA is 3.6 fC; 3.61 fC in one skewed case prints past it."""
+    run_folder(tmp_path, late=(0.3, 3.61, -0.9))
+    results, _ = cp_post.figures(tmp_path)
+    assert results["net_charge_ps"] == pytest.approx(60.1667, rel=1e-4)
 
 
 @pytest.mark.parametrize("offset", [0.012, -0.012])
@@ -222,12 +247,13 @@ def test_worst_buffer_offset_at_either_end(tmp_path, order):
     assert results["buffer_offset_mv"] == pytest.approx(25.0, rel=1e-6)
 
 
-def test_missing_pulse_run_fails_and_gives_no_worst_charge(tmp_path):
+@pytest.mark.parametrize("skew", [0, -20, 20])
+def test_missing_pulse_run_fails_and_gives_no_worst_charge(tmp_path, skew):
     run_folder(tmp_path)
-    (tmp_path / cp_post.pulse_name(1.4)).unlink()
+    (tmp_path / cp_post.pulse_name(1.4, skew)).unlink()
     results, failures = cp_post.figures(tmp_path)
-    assert any("pulse at 1.4 V" in failure for failure in failures)
-    assert "net_charge_fc" not in results
+    assert any(f"pulse at 1.4 V, skew {skew} ps" in failure for failure in failures)
+    assert "net_charge_fc" not in results and "net_charge_ps" not in results
 
 
 def test_dead_pump_fails(tmp_path):
@@ -288,10 +314,15 @@ def test_net_charge_agrees_with_ngspice_integ(tmp_path):
     results, failures = cp_post.figures(bench)
     assert failures == []
 
-    # the control with the largest charge, on a finer step ceiling than the bench's
-    control = max(cp_post.PULSE_CONTROLS,
-                  key=lambda value: abs(results[f"net_charge_{int(round(value * 10))}_fc"]))
+    # the case with the largest charge, on a finer step ceiling than the bench's
+    def name(control, skew):
+        return f"net_charge_{int(round(control * 10))}{cp_post.SKEWS[skew]}_fc"
+
+    control, skew = max(((control, skew) for control in cp_post.PULSE_CONTROLS
+                         for skew in cp_post.SKEWS), key=lambda case: abs(results[name(*case)]))
     deck = body.split(".control", 1)[0].replace("Vc vctrl 0 0.9", f"Vc vctrl 0 {control}")
+    deck = deck.replace(".param skew_ps=0 ", f".param skew_ps={skew} ")
+    assert f".param skew_ps={skew} " in deck
     deck += """.control
 tran 5p 80n 0 5p
 meas tran charge integ i(vc) from=0 to=80n
@@ -305,8 +336,7 @@ meas tran charge integ i(vc) from=0 to=80n
     assert found, output[-2000:]
     expected = float(found.group(1)) * 1e15
     assert abs(expected) > 0.1, "the charge is too small to check the sign against"
-    measured = results[f"net_charge_{int(round(control * 10))}_fc"]
-    assert measured == pytest.approx(expected, rel=0.1)
+    assert results[name(control, skew)] == pytest.approx(expected, rel=0.1)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
@@ -323,14 +353,14 @@ def test_a_value_that_is_not_finite_fails(tmp_path, value, row):
 
 
 def test_a_pulse_file_whose_time_does_not_rise_fails(tmp_path):
-    path = tmp_path / "cp_pulse_0.9.txt"
+    path = tmp_path / "cp_pulse_0.9_0.txt"
     path.write_text(" time i(vc)\n 0 0\n 2e-9 1e-6\n 1e-9 1e-6\n 3e-9 0\n")
     with pytest.raises(cp_post.BenchError, match="the time does not rise"):
         cp_post.read_table(path, ["i(vc)"], cp_post.TIME)
 
 
 def test_a_sweep_read_as_a_pulse_fails(tmp_path):
-    path = tmp_path / "cp_pulse_0.9.txt"
+    path = tmp_path / "cp_pulse_0.9_0.txt"
     path.write_text(" v-sweep i(vc)\n 0.4 0\n 0.45 1e-6\n")
     with pytest.raises(cp_post.BenchError, match="is not time and i"):
         cp_post.read_table(path, ["i(vc)"], cp_post.TIME)
