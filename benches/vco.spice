@@ -1,13 +1,17 @@
 vco bench: tuning curve, kvco at 200 MHz and control at VDD
 
-* The VCO output is loaded by an estimate of the phasegen and div16 clock
-* inputs (two static flops, four retiming flops through the star, one
-* single-phase clocked flop and the star wiring) until those cells exist.
+* The dividers load the output from a supply of their own, so that i(vdd) stays the VCO's current
 Vdd VDD 0 {vdd}
+Vload vdd_load 0 {vdd}
 Vss VSS 0 0
 Vc vctrl 0 0.4
 xdut VDD VSS vctrl out vco
-Cload out VSS 50f
+xdiv vdd_load VSS out fb div16
+xphases vdd_load VSS out ph0 ph1 ph2 ph3 phasegen
+C0 ph0 VSS {cload_phase}
+C1 ph1 VSS {cload_phase}
+C2 ph2 VSS {cload_phase}
+C3 ph3 VSS {cload_phase}
 
 * Kick the ring so that it cannot sit at its balanced operating point
 .ic v(xdut.r1)=0
@@ -16,16 +20,20 @@ Cload out VSS 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* Each run is just long enough for 8 settled periods after the 10 ns start-up at the
+* slowest corner, because the dividers' 188 transistors cost eight times the VCO's own.
+* On the extracted VCO alone these lengths and 400/200/120 ns gave the same frequencies
+* within 0.001 % at all five corners.
 foreach vc 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alter vc dc = $vc
   let control = $vc
   if control < 0.45
-    tran 10p 400n 0 10p
+    tran 10p 120n 0 10p
   else
     if control < 0.65
-      tran 10p 200n 0 10p
+      tran 10p 90n 0 10p
     else
-      tran 10p 120n 0 10p
+      tran 10p 70n 0 10p
     end
   end
   wrdata vco_{$vc}.txt v(out) i(vdd)
@@ -35,7 +43,7 @@ end
 * control at VDD, the fastest the dividers must follow
 let supply = @vdd[dc]
 alter vc dc = supply
-tran 10p 120n 0 10p
+tran 10p 60n 0 10p
 wrdata vco_vdd.txt v(out) i(vdd)
 .endc
 .end

@@ -12,16 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_post  # noqa: E402
 
-NETLIST = ROOT / "build" / "extracted" / "vco.spice"
+NETLISTS = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("vco", "div16", "phasegen")]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD = 1.8
 
 HEADER = f"""* tt, 27 C
 .lib {MODELS} tt
 .temp 27
-.param vdd={VDD}
-.include {NETLIST}
-"""
+.param vdd={VDD} cload_phase=100e-15
+""" + "".join(f".include {netlist}\n" for netlist in NETLISTS)
 
 
 def ngspice(folder, deck):
@@ -38,16 +37,22 @@ def measured(folder, control):
     deck = f"""second opinion at {control} V
 {HEADER}
 Vdd VDD 0 {{vdd}}
+Vload vdd_load 0 {{vdd}}
 Vss VSS 0 0
 Vc vctrl 0 {control}
 xdut VDD VSS vctrl out vco
-Cload out VSS 50f
+xdiv vdd_load VSS out fb div16
+xphases vdd_load VSS out ph0 ph1 ph2 ph3 phasegen
+C0 ph0 VSS {{cload_phase}}
+C1 ph1 VSS {{cload_phase}}
+C2 ph2 VSS {{cload_phase}}
+C3 ph3 VSS {{cload_phase}}
 .ic v(xdut.r1)=0
 .control
-tran 10p 300n 0 10p
+tran 10p 120n 0 10p
 meas tran first when v(out)=0.9 rise=3
 meas tran last when v(out)=0.9 rise=13
-meas tran supply avg i(vdd) from=0 to=120n
+meas tran supply avg i(vdd) from=0 to=70n
 print 10/(last-first)
 .endc
 .end
@@ -61,7 +66,7 @@ print 10/(last-first)
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    assert NETLIST.exists(), "run make extract first"
+    assert all(netlist.exists() for netlist in NETLISTS), "run make extract first"
     folder = tmp_path_factory.mktemp("vco_bench")
     body = (ROOT / "benches" / "vco.spice").read_text().split("\n", 1)[1]
     ngspice(folder, "vco bench at tt\n" + HEADER + body)
