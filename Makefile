@@ -1,6 +1,6 @@
 # mach-skew: netlists, layouts and sign-off of the sampling-clock PLL
 
-CELLS := vco bias cp lpf
+CELLS := vco bias cp lpf pfd div16 phasegen
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -35,12 +35,14 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(PARAMS)
 	    || { tail -n 20 build/log/magic_$*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
 
+build/gds/div16.gds build/gds/pfd.gds: layout/logic.tcl
+
 # flat extracted netlists for our own tests, with the schematic's net names
 extract: netlist layout
 	signoff extract signoff/pll.toml $(CELLS)
 
 check: extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: netlist layout
 	signoff run signoff/pll.toml
