@@ -21,20 +21,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * Each run is just long enough for 8 settled periods after the 10 ns start-up at the
-* slowest corner, because the dividers' 188 transistors cost eight times the VCO's own.
-* On the extracted VCO alone these lengths and 400/200/120 ns gave the same frequencies
-* within 0.001 % at all five corners.
+* slowest corner (ss_cold stays under 160 MHz up to 0.95 V), because the dividers' 188
+* transistors cost eight times the VCO's own.
 foreach vc 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alter vc dc = $vc
   let control = $vc
-  if control < 0.45
-    tran 10p 120n 0 10p
+  if control < 0.95
+    tran 10p 110n 0 10p
   else
-    if control < 0.65
-      tran 10p 90n 0 10p
-    else
-      tran 10p 70n 0 10p
-    end
+    tran 10p 80n 0 10p
   end
   wrdata vco_{$vc}.txt v(out) i(vdd)
   destroy all

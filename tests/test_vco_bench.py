@@ -12,15 +12,26 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_post  # noqa: E402
 
-NETLISTS = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("vco", "div16", "phasegen")]
+NETLIST = ROOT / "build" / "extracted" / "vco.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD = 1.8
 
+# The post's edges and averages do not depend on what the VCO drives, so a capacitor stands
+# in for each divider here. The real div16 and phasegen cost eight times the VCO's own
+# simulation time, and between them and a 50 fF load the bench's frequencies moved by
+# 0.02 % at most (signoff sim vco at every corner, when the real cells replaced 50 fF).
 HEADER = f"""* tt, 27 C
 .lib {MODELS} tt
 .temp 27
 .param vdd={VDD} cload_phase=100e-15
-""" + "".join(f".include {netlist}\n" for netlist in NETLISTS)
+.include {NETLIST}
+.subckt div16 VDD VSS clk fb
+Cin clk VSS 10f
+.ends
+.subckt phasegen VDD VSS clk ph0 ph1 ph2 ph3
+Cin clk VSS 15f
+.ends
+"""
 
 
 def ngspice(folder, deck):
@@ -66,7 +77,7 @@ print 10/(last-first)
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    assert all(netlist.exists() for netlist in NETLISTS), "run make extract first"
+    assert NETLIST.exists(), "run make extract first"
     folder = tmp_path_factory.mktemp("vco_bench")
     body = (ROOT / "benches" / "vco.spice").read_text().split("\n", 1)[1]
     ngspice(folder, "vco bench at tt\n" + HEADER + body)
