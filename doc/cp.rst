@@ -379,6 +379,16 @@ the DN pulse delivers more charge than the UP pulse. At 72 µA it is −1.9 fC t
 Note that this is well above the 6 ps of static phase error that the loop
 takes from a 3 % current mismatch.
 
+Every picosecond between a switch signal and its complement moves the net
+charge by about 1.3 ps (L3 in ``doc/design_review.rst``), so the bench also
+runs each pulse pair with ``upb`` and ``dnb`` 20 ps early and 20 ps late, on
+both edges, and net_charge_fc and net_charge_ps are the worst over all nine
+cases. In the full ``signoff run`` at b73e6ae the early complements give
+−39.5 ps (ff_hot) to −60.1 ps (ss_cold, at 1.4 V), which misses the 60 ps of
+the stretch row by 0.1 ps, and the late ones −17.2 ps to +16.9 ps. The table of
+every corner is in ``doc/pfd.rst``, beside the PFD's own complement skew of at
+most 6.6 ps. The figures above with exact complements are unchanged.
+
 Known weaknesses
 ----------------
 
@@ -397,9 +407,9 @@ Known weaknesses
   charge than UP. It was −1.0 fC to −1.5 fC for the 60 µA pump (signoff sim on
   the work tree at 7d18a35). We
   did not trace it to one device.
-- The bench drives ``upb`` and ``dnb`` as exact complements of ``up`` and
-  ``dn``. The PFD's complements will lag by a gate delay, which is not
-  simulated here.
+- The pulse pairs are 200 ps long, the reset pulse that the loop assumed
+  when the bench was written. The PFD as drawn gives 251 ps to 362 ps
+  (``doc/pfd.rst``).
 - The buffer holds the idle node only for currents up to a few tens of µA, so
   it runs to a rail during long UP-only or DN-only stretches in acquisition.
 - The pump's noise is not simulated here, and its flicker noise is not yet in

@@ -8,7 +8,8 @@ it. No requirement was eased. A second review then found six more cases by
 reading the plan, with nothing simulated. Case 3 has since been run on the
 extracted VCO. The figures quoted for the present design come from the full
 ``signoff run signoff/pll.toml`` and from ``mach-skew loop
-design/converter.toml``, both at commit f255b2d.
+design/converter.toml``, both at commit f255b2d, and for the PFD, the
+dividers and the phase generator from the full signoff run at b73e6ae.
 
 The tables below record each finding and what covers it now. Where the part
 exists, that is a test or a run. Where it is not built yet, the key of its open
@@ -198,13 +199,18 @@ These cases were found by reading the plan.
      - Nothing checked that the divider toggles at the top VCO frequency. A
        divider that drops pulses pushes the VCO faster and the loop does not
        recover.
-     - Not built yet for the divider. The vco bench now runs with control at
-       VDD at all corners and prints f_vdd_mhz, the highest frequency the
-       divider must take. It is highest at ff_hot, not at ff −40 °C as the
-       plan assumed: 663 MHz for the first VCO (signoff run at 3851fb3) and
-       525.7 MHz for the redrawn one (signoff run at f255b2d).
-     - ``mach-skew:bench:divider_top``. With control at VDD, fb must be
-       f_vco/16 at all corners, and one pll run from vctrl = 0 V must lock.
+     - The vco bench runs with control at VDD at all corners and prints
+       f_vdd_mhz, the highest frequency the divider must take. It is highest
+       at ff_hot, not at ff −40 °C as the plan assumed: 663 MHz for the first
+       VCO (signoff run at 3851fb3) and 525.7 MHz for the redrawn one (signoff
+       run at f255b2d). The dividers bench runs the extracted vco, div16 and
+       phasegen together with control at VDD and counts no missing or extra
+       edge of fb or the phases at any corner, from 283.5 MHz (ss_cold) to
+       525.5 MHz (ff_hot) (signoff run at b73e6ae). The pll run from
+       vctrl = 0 V is not built yet.
+     - ``benches/dividers.spice`` with the divider_edges row of
+       ``signoff/pll.toml``; ``mach-skew:bench:divider_top`` for the cold
+       start.
    * - 3
      - A VCO that has not started prints 0 MHz under the plan's rule, and
        0 MHz passes vco_low.
@@ -225,11 +231,16 @@ These cases were found by reading the plan.
    * - 5
      - The phase path was sized for 1.5 ps σ at one corner, but phase_skew
        binds at all five.
-     - Not built yet. The phase path is to be sized for 1.5 ps σ at its
-       slowest corner, and 30 samples are to run at each of the five
-       corners. The simulation budget must be reworked to hold the 150 skew
-       runs.
-     - ``mach-skew:bench:skew``
+     - ``mach-skew size`` sizes phasegen's retiming flops and buffers for
+       1.5 ps σ per phase at the worst of the five corners (ss_cold in its
+       model). The phasegen bench runs 30 samples at each corner on the
+       extracted cell, and gives 2.76 ps (ss_cold) and 2.83 ps (ss_hot) per
+       phase, with 14 of 150 samples over 3 ps (signoff run at b73e6ae). The
+       tool's model reads about 1.85 times low. The pll skew bench is not
+       built yet.
+     - ``benches/phasegen.spice`` with the phasegen_skew stretch row;
+       ``mach-skew:stretch:phasegen_skew``, ``mach-skew:tool:phase_model``
+       and ``mach-skew:bench:skew``
    * - 6
      - The lock bench tries one starting phase of the divider, although the
        lock time depends on it.
@@ -308,8 +319,12 @@ budgets against the first VCO's measured supply.
    * - R5
      - The locked bench needs about 4 µs, and the skew runs' step ceiling
        was not counted.
-     - Not built yet.
-     - ``mach-skew:bench:locked`` and ``mach-skew:bench:skew``
+     - The ceiling was measured on the extracted phasegen at ss_cold with one
+       mismatch sample: 10 ps kept skew_sigma_ps within 0.06 ps of a 2 ps run
+       at 18 s of CPU a run, against 60 s at 2 ps (``doc/phasegen.rst``). The
+       locked bench is not built yet.
+     - ``benches/phasegen.spice`` (the table in its comments);
+       ``mach-skew:bench:locked`` and ``mach-skew:bench:skew``
    * - R6
      - The ring's jitter share sets its power, and the first VCO draws under
        0.28 mW, which gives 5 to 9 ps.
