@@ -58,8 +58,9 @@ are printed as MISSED in the verdict table, and the command exits 0.
      - control voltages of the vco_low and vco_high rows
      - 0.4, 1.4
    * - [loop] reset_pulse_ps
-     - PFD reset pulse, both pump switches fully on
-     - 200
+     - PFD reset pulse, both pump switches fully on; the widest of the drawn
+       PFD's extracted pulses (``doc/pfd.rst``)
+     - 360
    * - [loop] updn_mismatch_pct
      - UP/DN current mismatch taken for the static error and the spur
      - 3
@@ -609,3 +610,12 @@ these:
 * At ss_hot the predicted lock takes 4.000 µs in both directions, on the slow
   tail on which the stop rule does not fire (``mach-skew:loop:lock_time``).
   ss_cold also ends with the stop rule not met, at 3.45 and 3.52 µs.
+
+Those runs took a reset pulse of 200 ps. The PFD as drawn gives 251 to 362 ps
+on its extracted cell (signoff run at b73e6ae), so reset_pulse_ps is now 360.
+With it ``mach-skew loop`` at 7db7b3c keeps I_cp, the filter and every size,
+and moves three things. The static phase error grows to −10.8 ps. The pump's
+noise grows with its on-time, to 1.08 ps at tt, 1.31 ps at ss_hot and 1.19 ps
+at ff_hot against its 1 ps share (``mach-skew:loop:pump_jitter``). The lock at
+ss_hot takes 4.010 µs from above and 4.080 µs from below. The run prints 54
+verdicts met and 13 missed.
