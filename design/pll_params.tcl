@@ -112,7 +112,7 @@ set div_out_p_w 1.0
 set div_out_n_w 0.5
 
 # phase generator: input buffer, star driver, Johnson counter and the flops' weak parts are hand
-# sizes (doc/phasegen.rst); every device has L = 0.15 but the feedback inverters
+# sizes that mach-skew size does not compute; every device has L = 0.15 but the feedback inverters
 set pg_in_p_w 1.0
 set pg_in_n_w 0.5
 set pg_star_p_w 8.0

@@ -28,7 +28,10 @@ difference, so the detector has no dead zone.
    * - ref
      - input
      - metal2, bottom edge, left half
-     - reference clock
+     - reference clock: a full-swing square clock with fast edges (100 ps in
+       every bench). Slow edges, such as a sine's, make the ref-side flop
+       fire on the falling edge too at 125 °C, and the PFD then no longer
+       follows the phase.
    * - fb
      - input
      - metal2, bottom edge, right half

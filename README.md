@@ -2,7 +2,7 @@
 
 mach-skew sizes the sampling-clock PLL of a four-slice time-interleaved ADC on SKY130 at 1.8 V. It starts from the converter's own budgets (Gaussian back-off, skew as a multiplicative error, gain and offset) with the method of "Practical Considerations for Application Specific Time Interleaved ADCs", turns them into loop values and transistor sizes, and proves the method on a charge-pump PLL that it sizes, draws, lays out and signs off. The design notes are in doc/ and the open items are in signoff/pending.
 
-The cells drawn so far are the ring VCO (doc/vco.rst), the bias (doc/bias.rst), the charge pump (doc/cp.rst), the loop filter (doc/lpf.rst), the phase-frequency detector (doc/pfd.rst), the divide-by-16 (doc/div16.rst) and the phase generator (doc/phasegen.rst); each has an xschem schematic and a Magic layout script that read their sizes from design/pll_params.tcl. The top level is listed in signoff/pending until it is built.
+The cells drawn so far are the ring VCO (doc/vco.rst), the bias (doc/bias.rst), the charge pump (doc/cp.rst), the loop filter (doc/lpf.rst), the phase-frequency detector (doc/pfd.rst), the divide-by-16 (doc/div16.rst) and the phase generator (its sizing in doc/size.rst, "Phase path", and case 5 of doc/design_review.rst); each has an xschem schematic and a Magic layout script that read their sizes from design/pll_params.tcl. The top level is listed in signoff/pending until it is built.
 
 `mach-skew budget` turns the converter of design/converter.toml into its back-off, skew, gain and offset budgets and splits the skew budget between static skew, the periodic error at f_ref and random jitter (doc/budget.rst). `mach-skew characterise` sweeps the kit's devices and the VCO in ngspice into the tables of data/, including the VCO's control-path and ring-stage noise (doc/characterise.rst). `mach-skew loop` turns the budget and those tables into the pump current and loop filter, with crossover, margins, noise shares, lock time, static error and spur at every corner of the specification (doc/loop.rst), and `mach-skew size` turns the loop into device sizes, among them the phase generator's retiming flops and buffers for the skew budget, and writes the parameter file (doc/size.rst). `mach-skew design` runs all three, and `make params` runs it on design/converter.toml:
 
