@@ -321,8 +321,8 @@ budgets against the first VCO's measured supply.
        was not counted.
      - The ceiling was measured on the extracted phasegen at ss_cold with one
        mismatch sample: 10 ps kept skew_sigma_ps within 0.06 ps of a 2 ps run
-       at 18 s of CPU a run, against 60 s at 2 ps (the table in the comments
-       of ``benches/phasegen.spice``). The locked bench is not built yet.
+       at 18 s of CPU a run, against 60 s at 2 ps. The locked bench is not
+       built yet.
      - ``benches/phasegen.spice`` (the table in its comments);
        ``mach-skew:bench:locked`` and ``mach-skew:bench:skew``
    * - R6
